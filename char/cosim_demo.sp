@@ -1,6 +1,6 @@
 * rcdc_counter in d_cosim against a pulse source of known period
 
-.param variant=1
+.param variant=1 window_short=0
 .param period=1.23u first_edge=1504.5n release_edge=1000n
 
 * The period is 61.5 clocks and the first edge comes 15 ns after a clock edge,
@@ -12,14 +12,16 @@ cpd pd 0 50f
 vosc osc_source 0 pulse(0 {dvdd} {first_edge} 1n 1n {period/2} {period})
 rosc osc_source osc_out 1k
 cosc osc_out 0 50f
+* window of 1000 cycles when window_short is 1, else 5000
+vwindow window 0 {dvdd * window_short}
 
 * internal clock, counts bridged back to volts: fine on a pulse source, but
 * the whole-circuit benches use the file build (benches/include/counter_cosim.spice)
 .if (variant == 1)
 .include $ROOT/build/cosim/rcdc_counter_model.spice
-abridge1 [pd osc_out] [pd_d osc_d] bridge_in1
+abridge1 [window pd osc_out] [window_d pd_d osc_d] bridge_in1
 .model bridge_in1 adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
-acounter1 [pd_d osc_d]
+acounter1 [window_d pd_d osc_d]
 + [done_d nc14 nc13 nc12 nc11 nc10 nc9 nc8 nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
 +  np15 np14 np13 np12 np11 np10 np9 np8 np7 np6 np5 np4 np3 np2 np1 np0]
 + rcdc_counter_vvp
@@ -39,7 +41,7 @@ bperiods periods 0 v = v(p0) + 2*v(p1) + 4*v(p2) + 8*v(p3) + 16*v(p4) + 32*v(p5)
 
 * input bridges alone, since any XSPICE device makes ngspice cut trtol to 1
 .if (variant == 2)
-abridge [pd osc_out] [pd_d osc_d] bridge_in
+abridge [window pd osc_out] [window_d pd_d osc_d] bridge_in
 .model bridge_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 .endif
 
@@ -54,6 +56,11 @@ echo "points_counter = $&points"
 * expected counts, by the rules of rcdc_counter
 let clock_first = 10n
 let clock_period = 20n
+let window_cycles = 5000
+if v(window)[0] > v(dvdd)[0] / 2
+  let window_cycles = 1000
+end
+echo "window_cycles = $&window_cycles"
 let release = ceil((1000.5n - clock_first)/clock_period)
 let edges = 0
 let first_cycle = 0
@@ -62,7 +69,7 @@ let t = 1505n
 while t < 102u
   let cycle = ceil((t - clock_first)/clock_period) + 2 - release
   if cycle >= 1
-    if cycle <= 5000
+    if cycle <= window_cycles
       let edges = edges + 1
       if edges = 2
         let first_cycle = cycle
@@ -78,7 +85,7 @@ if edges >= 2
   let expected_periods = edges - 2
   let expected_clocks = last_cycle - first_cycle
 end
-let expected_done = (release + 5000)*clock_period + clock_first
+let expected_done = (release + window_cycles)*clock_period + clock_first
 echo "expected_periods = $&expected_periods"
 echo "expected_clocks = $&expected_clocks"
 let expected_done_us = expected_done*1e6

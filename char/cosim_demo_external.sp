@@ -9,17 +9,19 @@ cpd pd 0 50f
 vosc osc_source 0 pulse(0 {dvdd} {first_edge} 1n 1n {period/2} {period})
 rosc osc_source osc_out 1k
 cosc osc_out 0 50f
+* long window
+vwindow window 0 0
 
 * clock, first rising edge at 10 ns as inside the wrapper
 .include $ROOT/build/cosim/rcdc_counter_model.spice
 vcontrol control 0 0
 aclock control clock_d clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
-+ duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p
++ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 
-abridge [pd osc_out] [pd_d osc_d] bridge_in
+abridge [window pd osc_out] [window_d pd_d osc_d] bridge_in
 .model bridge_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
-acounter [clock_d pd_d osc_d]
+acounter [window_d clock_d pd_d osc_d]
 + [done_d nc14 nc13 nc12 nc11 nc10 nc9 nc8 nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
 +  np15 np14 np13 np12 np11 np10 np9 np8 np7 np6 np5 np4 np3 np2 np1 np0]
 + rcdc_counter_external_vvp

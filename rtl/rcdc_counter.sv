@@ -1,11 +1,11 @@
 // Reciprocal counter for the RC oscillator. osc_out passes a two-flop
 // synchroniser, and a rising edge seen between clock edges k-1 and k is acted on
 // at edge k+2. Release is the first clock edge that samples pd low after pd was
-// high (reset counts as high), and the window is the 5000 cycles after it: the
-// first edge acted on in cycles 1 to 5000 is discarded, and periods and clocks
-// are counted from the second one to the last one. At cycle 5000 the counts are
-// loaded and done rises; they hold until done at the next release, so a window
-// with fewer than two edges reads n_periods = 0 and n_clocks = 0.
+// high (reset counts as high), and it latches window_cycles as the window's
+// length W: the first edge acted on in cycles 1 to W is discarded, and periods
+// and clocks are counted from the second one to the last one. At cycle W the
+// counts are loaded and done rises; they hold until done at the next release,
+// so a window with fewer than two edges reads n_periods = 0 and n_clocks = 0.
 
 `timescale 1ns / 1ps
 
@@ -14,12 +14,11 @@ module rcdc_counter (
     input  logic        rst_n,
     input  logic        pd,
     input  logic        osc_out,
+    input  logic [12:0] window_cycles,
     output logic [15:0] n_periods,
     output logic [15:0] n_clocks,
     output logic        done
 );
-
-    localparam int WINDOW = 5000;
 
     // synchroniser and edge detect
     logic sync1, sync2, sync3;
@@ -43,6 +42,7 @@ module rcdc_counter (
     logic        pd_last;
     logic        active;
     logic [12:0] cycle;
+    logic [12:0] window;
     logic [1:0]  edges;
     logic [12:0] start;
     logic [15:0] periods;
@@ -54,7 +54,7 @@ module rcdc_counter (
 
     assign cycle_next = cycle + 13'd1;
 
-    // an edge acted on in cycle 5000 still counts, so the output load
+    // an edge acted on in the window's last cycle still counts, so the output load
     // takes the updated values
     always_comb begin
         periods_next = periods;
@@ -70,6 +70,7 @@ module rcdc_counter (
             pd_last   <= 1'b1;
             active    <= 1'b0;
             cycle     <= '0;
+            window    <= '0;
             edges     <= '0;
             start     <= '0;
             periods   <= '0;
@@ -87,6 +88,7 @@ module rcdc_counter (
             end else if (pd_last) begin
                 active  <= 1'b1;
                 cycle   <= '0;
+                window  <= window_cycles;
                 edges   <= '0;
                 start   <= '0;
                 periods <= '0;
@@ -102,7 +104,8 @@ module rcdc_counter (
                         start <= cycle_next;
                 end
 
-                if (cycle_next == 13'(WINDOW)) begin
+                // A window of 0 cycles ends at cycle 1, as one of 1 cycle.
+                if (cycle_next >= window) begin
                     active    <= 1'b0;
                     done      <= 1'b1;
                     n_periods <= periods_next;

@@ -5,9 +5,10 @@
 # edge after pd falls. Each conversion's reported counts are then judged
 # against that reference and, where given, against its branch's own period.
 #
-# tclsh scripts/counts.tcl ?-clock_start S? ?-clock_period S? ?-window N?
+# tclsh scripts/counts.tcl ?-clock_start S? ?-clock_period S? ?-window {N ...}?
 #     ?-figure NAME? ?-expect {cap:50 res:64 ...}? ?DIR?
 # reads DIR/conversion.txt (time, osc_out, time, pd) and DIR/counts.txt.
+# -window gives each conversion's window in cycles, in order, or one for all.
 
 source [file join [file dirname [file normalize [info script]]] periods.tcl]
 
@@ -15,8 +16,8 @@ namespace eval counts {
     variable clock_start 10e-9
     variable clock_period 20e-9
     variable window 5000
-    # a conversion that fails outright counts as the whole window in error
-    variable failed_error 5000
+    # cycles from sampling an edge to acting on it
+    variable latency 2
     # expected period within this share: half the spacing of neighbouring sensors
     variable tolerance 0.04
 }
@@ -29,14 +30,47 @@ proc counts::next_clock {time} {
     return [expr {max($index, 0)}]
 }
 
+proc counts::clock_time {index} {
+    variable clock_start
+    variable clock_period
+    return [expr {$clock_start + $index * $clock_period}]
+}
+
+# Time by which the waveform must have ended a window. Edges acted on in
+# the window come before clock edge release + window - latency, so this
+# leaves twice the latency for the last edge's rise.
+proc counts::window_end {release_time window} {
+    variable latency
+    return [clock_time [expr {[next_clock $release_time] + $window + $latency}]]
+}
+
+# one window length a conversion, from a list of one or of each
+proc counts::windows_of {given count} {
+    if {![llength $given]} {
+        error "no window length given"
+    }
+    foreach cycles $given {
+        if {![string is integer -strict $cycles] || $cycles < 1 || $cycles > 8191} {
+            error "window length '$cycles' is not a whole number of cycles from 1 to 8191"
+        }
+    }
+    if {[llength $given] == 1} {
+        return [lrepeat $count [lindex $given 0]]
+    }
+    if {[llength $given] != $count} {
+        error "[llength $given] window lengths for $count conversions"
+    }
+    return $given
+}
+
 # window cycles at which the counter acts on each edge of one conversion
-proc counts::edge_cycles {edges release_time} {
-    variable window
+proc counts::edge_cycles {edges release_time window} {
+    variable latency
     set release [next_clock $release_time]
     set cycles {}
     foreach edge $edges {
         if {$edge <= $release_time} continue
-        set cycle [expr {[next_clock $edge] + 2 - $release}]
+        set cycle [expr {[next_clock $edge] + $latency - $release}]
         if {$cycle >= 1 && $cycle <= $window} {
             lappend cycles $cycle
         }
@@ -104,20 +138,20 @@ proc counts::read_counts {path} {
     return $conversions
 }
 
-# one conversion's error in counts, and why
-proc counts::judge {conversion cycles expectation} {
-    variable failed_error
+# One conversion's error in counts, and why. A conversion that fails
+# outright counts as its whole window in error.
+proc counts::judge {conversion cycles expectation window} {
     variable tolerance
     variable clock_period
     set periods [dict get $conversion n_periods]
     set clocks [dict get $conversion n_clocks]
     set reference [reference $cycles]
     if {$periods == 0} {
-        return [list $failed_error "no period counted"]
+        return [list $window "no period counted"]
     }
     set across [clocks_across $cycles $periods]
     if {$across eq ""} {
-        return [list $failed_error "$periods periods counted, the analog edges give $reference"]
+        return [list $window "$periods periods counted, the analog edges give $reference"]
     }
     set error [expr {max(abs($periods - $reference), abs($clocks - $across))}]
     if {$expectation ne ""} {
@@ -125,7 +159,7 @@ proc counts::judge {conversion cycles expectation} {
         set expected [expected_period $kind $value]
         set period [expr {$clocks * $clock_period / $periods}]
         if {abs($period / $expected - 1) > $tolerance} {
-            return [list $failed_error [format "period %.1f ns, %s %s expects %.1f ns" \
+            return [list $window [format "period %.1f ns, %s %s expects %.1f ns" \
                 [expr {$period * 1e9}] $kind $value [expr {$expected * 1e9}]]]
         }
     }
@@ -146,23 +180,37 @@ proc counts::main {arguments} {
     set edges [periods::rising_edges $times $values $threshold]
     set releases [periods::releases_of $wave $threshold]
     set conversions [read_counts [file join $folder counts.txt]]
+    if {![llength $conversions]} {
+        error "no conversion reported in $folder"
+    }
     if {[llength $releases] != [llength $conversions]} {
         error "[llength $releases] releases but [llength $conversions] conversions reported"
     }
     if {[llength $expect] && [llength $expect] != [llength $conversions]} {
         error "[llength $expect] expected branches for [llength $conversions] conversions"
     }
+    set windows [windows_of $window [llength $conversions]]
+    set index 0
+    foreach release $releases length $windows {
+        set end [window_end $release $length]
+        if {[lindex $times end] < $end} {
+            error [format "conversion %d: the waveform ends at %.4f us, before its %d-cycle window and the latency end at %.4f us" \
+                $index [expr {[lindex $times end] * 1e6}] $length [expr {$end * 1e6}]]
+        }
+        incr index
+    }
     set worst 0
     set index 0
-    foreach release $releases conversion $conversions expectation $expect {
-        set cycles [edge_cycles $edges $release]
-        lassign [judge $conversion $cycles $expectation] error reason
+    foreach release $releases conversion $conversions expectation $expect length $windows {
+        set cycles [edge_cycles $edges $release $length]
+        lassign [judge $conversion $cycles $expectation $length] error reason
         set periods [dict get $conversion n_periods]
         set clocks [dict get $conversion n_clocks]
         puts "conversion = $index"
         if {$expectation ne ""} {
             puts "branch = $expectation"
         }
+        puts "window_cycles = $length"
         puts "n_periods = $periods"
         puts "n_clocks = $clocks"
         puts "reference_periods = [reference $cycles]"

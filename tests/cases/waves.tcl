@@ -50,6 +50,44 @@ proc wave::conversion {path conversions {swing 1.2} {ramp 1e-9}} {
     close $handle
 }
 
+# A wave file cut cleanly at a time: rows before it, then one row at it,
+# interpolated in every value column, so every line stays well formed.
+proc wave::cut {path end} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set kept {}
+    set previous ""
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set time [lindex $fields 0]
+        if {$time >= $end} {
+            if {$previous eq ""} {
+                error "$path starts after $end"
+            }
+            set share [expr {($end - [lindex $previous 0]) / double($time - [lindex $previous 0])}]
+            set row {}
+            foreach before $previous after $fields column [lsearch -all $fields *] {
+                if {$column % 2 == 0} {
+                    lappend row $end
+                } else {
+                    lappend row [expr {$before + $share * ($after - $before)}]
+                }
+            }
+            lappend kept [join $row " "]
+            break
+        }
+        lappend kept $line
+        set previous $fields
+    }
+    if {[llength $kept] == [llength $lines] && $time < $end} {
+        error "$path ends before $end"
+    }
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+}
+
 # piecewise-linear value of corner rows at a time
 proc wave::at {rows time start} {
     set previous [list 0 $start]

@@ -9,6 +9,7 @@ module counter_tb;
     logic        rst_n = 1'b1;
     logic        pd = 1'b1;
     logic        osc_out = 1'b0;
+    logic [12:0] window_cycles = 13'd5000;
     logic [15:0] n_periods;
     logic [15:0] n_clocks;
     logic        done;
@@ -21,6 +22,7 @@ module counter_tb;
         .rst_n    (rst_n),
         .pd       (pd),
         .osc_out  (osc_out),
+        .window_cycles(window_cycles),
         .n_periods(n_periods),
         .n_clocks (n_clocks),
         .done     (done)
@@ -71,8 +73,12 @@ module counter_tb;
 
     // One conversion: sleep, pd falls 17 ns before clock edge r, rising edges
     // at the times in edges after clock edge r, then compare with the counts
-    // that the sampling rules give for those times.
-    task automatic conversion(string name, logic start_high);
+    // that the sampling rules give for those times. window_cycles is set to
+    // window in sleep and, when change_to is given, to change_to at change_at
+    // from clock edge r. A change before r sets the window, one after it not.
+    task automatic conversion(string name, logic start_high, int window = 5000,
+                              int change_to = -1, real change_at = 0.0);
+        int   length;
         int   release_index;
         real  release_time;
         real  edge_time;
@@ -87,6 +93,8 @@ module counter_tb;
 
         pd = 1'b1;
         osc_out = start_high;
+        window_cycles = 13'(window);
+        length = (change_to >= 0 && change_at < 0.0) ? change_to : window;
         repeat (10) @(posedge clk);
         release_index = clock_after($realtime) + 10;
         release_time = clock_time(release_index) - 17.0;
@@ -97,7 +105,7 @@ module counter_tb;
         foreach (edges[i]) begin
             edge_time = clock_time(release_index) + edges[i];
             cycle = clock_after(edge_time) + 2 - release_index;
-            if (cycle >= 1 && cycle <= 5000) begin
+            if (cycle >= 1 && cycle <= length) begin
                 count++;
                 if (count == 2)
                     first_cycle = cycle;
@@ -113,6 +121,12 @@ module counter_tb;
                 pd = 1'b0;
             end
             begin
+                if (change_to >= 0) begin
+                    #(clock_time(release_index) + change_at - $realtime);
+                    window_cycles = 13'(change_to);
+                end
+            end
+            begin
                 if (start_high && edges.size() > 0) begin
                     #(clock_time(release_index) + edges[0] - 30.0 - $realtime);
                     osc_out = 1'b0;
@@ -125,13 +139,13 @@ module counter_tb;
                 end
             end
             begin
-                while (clock_after($realtime) <= release_index + 4999)
+                while (clock_after($realtime) <= release_index + length - 1)
                     @(posedge clk);
                 #1;
-                check({name, ": done low before cycle 5000"}, !done);
+                check({name, ": done low before the window's last cycle"}, !done);
                 @(posedge clk);
                 #1;
-                check({name, ": done at cycle 5000"}, done === 1'b1);
+                check({name, ": done at the window's last cycle"}, done === 1'b1);
             end
         join
 
@@ -190,6 +204,33 @@ module counter_tb;
         edges.push_front(-75.0);
         edges.push_back(2971.5);
         conversion("edge before release", 1'b0);
+
+        // 1000-cycle window
+        square(503.5, 1234.5, 101000.0);
+        conversion("1000 cycles, square 1234.5 ns", 1'b0, 1000);
+        square(101.3, 62.0, 101000.0);
+        conversion("1000 cycles, square 62 ns", 1'b0, 1000);
+        for (int last = 999; last <= 1001; last++) begin
+            square(503.5, 1000.0, 19000.0);
+            edges.push_back(CLOCK_PERIOD * (last - 2) - 7.0);
+            conversion($sformatf("1000 cycles, last edge in cycle %0d", last), 1'b0, 1000);
+        end
+
+        // window changed in sleep between conversions
+        square(503.5, 1234.5, 101000.0);
+        conversion("sleep change, 1000 cycles", 1'b0, 1000);
+        conversion("sleep change, 3000 cycles", 1'b0, 3000);
+        conversion("sleep change, 1000 cycles again", 1'b0, 1000);
+        conversion("sleep change, 5000 cycles", 1'b0, 5000);
+
+        // changed during a window: neither longer nor shorter moves its end
+        conversion("raised at cycle 500", 1'b0, 1000, 5000, CLOCK_PERIOD * 500 + 3.0);
+        conversion("lowered below the cycle at 500", 1'b0, 1000, 200, CLOCK_PERIOD * 500 + 3.0);
+        conversion("lowered at cycle 500", 1'b0, 5000, 1000, CLOCK_PERIOD * 500 + 3.0);
+
+        // at the release edge: 3 ns before it sets the window, 3 ns after it not
+        conversion("changed 3 ns before release", 1'b0, 5000, 1000, -3.0);
+        conversion("changed 3 ns after release", 1'b0, 5000, 1000, 3.0);
 
         check("outputs move only when done rises", output_moves == 0);
 
