@@ -181,13 +181,21 @@ proc periods::releases_of {path threshold} {
     return $crossings
 }
 
-# wake-up: period e2 to e3 against the mean of e12 to e22
-proc periods::wakeup_of_file {path {threshold ""}} {
+# wake-up: period e2 to e3 against the mean of PERIODS periods from 0-based
+# edge SKIP, by default e12 to e22
+proc periods::wakeup_of_file {path {threshold ""} {skip 11} {periods 10}} {
+    if {![string is integer -strict $skip] || $skip < 0} {
+        error "-skip $skip is not a count of edges"
+    }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "-periods $periods is not a count of periods"
+    }
     lassign [read_wave $path] times values
     set level [threshold_of $values $threshold]
     set edges [rising_edges $times $values $level]
-    if {[llength $edges] < 22} {
-        error "$path: [llength $edges] rising edges, 22 needed"
+    set needed [expr {max($skip + $periods + 1, 3)}]
+    if {[llength $edges] < $needed} {
+        error "$path: [llength $edges] rising edges, $needed needed"
     }
     set release [lindex [releases_of $path $level] 0]
     if {$release eq ""} {
@@ -196,12 +204,33 @@ proc periods::wakeup_of_file {path {threshold ""}} {
     if {[lindex $edges 0] <= $release} {
         error "$path: an edge comes before the release"
     }
-    set settled [expr {([lindex $edges 21] - [lindex $edges 11]) / 10.0}]
+    set settled [expr {([lindex $edges [expr {$skip + $periods}]] - [lindex $edges $skip])
+                       / double($periods)}]
     set first [expr {[lindex $edges 2] - [lindex $edges 1]}]
     return [dict create \
         first_period_error_pct [expr {abs($first - $settled) / $settled * 100.0}] \
         first_edge_periods [expr {([lindex $edges 0] - $release) / $settled}] \
         settled_period $settled]
+}
+
+# slopes of the two half ranges, each against the gain at 27 C
+proc periods::drift_of_gains {gains} {
+    set found {}
+    foreach temp [dict keys $gains] {
+        foreach {name celsius} {cold -40 middle 27 hot 125} {
+            if {$temp == $celsius} {
+                dict set found $name [dict get $gains $temp]
+            }
+        }
+    }
+    if {[dict size $found] != 3 || [dict size $gains] != 3} {
+        error "a drift needs the gains at -40, 27 and 125 C, not at [lsort -real [dict keys $gains]]"
+    }
+    dict with found {}
+    set cold_half [expr {($middle - $cold) / $middle / (27.0 + 40.0) * 1e6}]
+    set hot_half [expr {($hot - $middle) / $middle / (125.0 - 27.0) * 1e6}]
+    set worst [expr {abs($hot_half) > abs($cold_half) ? $hot_half : $cold_half}]
+    return [dict create cold_half $cold_half hot_half $hot_half worst $worst]
 }
 
 # options into a dict of the given defaults, then the run folder
@@ -228,7 +257,12 @@ proc periods::main {arguments} {
     variable skip
     variable periods
     set arguments [lassign $arguments command]
-    lassign [command_line $arguments [dict create skip $skip periods $periods threshold ""] \
+    set defaults [dict create skip $skip periods $periods threshold ""]
+    if {$command eq "wakeup"} {
+        dict set defaults skip 11
+        dict set defaults periods 10
+    }
+    lassign [command_line $arguments $defaults \
         "periods.tcl linearity|shift|wakeup|drift ?-skip N? ?-periods N? ?-threshold V? ?DIR?"] options folder
     dict with options {}
     switch -- $command {
@@ -269,7 +303,7 @@ proc periods::main {arguments} {
             }
             foreach path $files {
                 set label [string range [file rootname [file tail $path]] 5 end]
-                set figures [wakeup_of_file $path $threshold]
+                set figures [wakeup_of_file $path $threshold $skip $periods]
                 puts "release = $label"
                 puts [format "settled_period_ns = %.4f" [expr {[dict get $figures settled_period] * 1e9}]]
                 puts [format "first_period_error_pct = %.5f" [dict get $figures first_period_error_pct]]
@@ -288,8 +322,8 @@ proc periods::main {arguments} {
                 dict set table $temp $value [period_of_file $path $threshold]
             }
             set temps [lsort -real [dict keys $table]]
-            if {[llength $temps] < 2} {
-                error "a drift needs two temperatures"
+            if {![llength $temps]} {
+                error "no drift_*.txt in $folder"
             }
             set gains {}
             foreach temp $temps {
@@ -302,14 +336,11 @@ proc periods::main {arguments} {
                 dict set gains $temp $gain
                 puts [format "gain_ns_per_unit_at_%s = %.6f" $temp [expr {$gain * 1e9}]]
             }
-            set coldest [lindex $temps 0]
-            set hottest [lindex $temps end]
-            set middle [expr {[dict exists $gains 27] ? [dict get $gains 27]
-                              : ([dict get $gains $coldest] + [dict get $gains $hottest]) / 2.0}]
-            set drift [expr {([dict get $gains $hottest] - [dict get $gains $coldest])
-                             / $middle / ($hottest - $coldest) * 1e6}]
-            puts [format "signed_ppm_per_c = %.3f" $drift]
-            puts [format "ppm_per_c = %.3f" [expr {abs($drift)}]]
+            set drift [drift_of_gains $gains]
+            puts [format "cold_half_ppm_per_c = %.3f" [dict get $drift cold_half]]
+            puts [format "hot_half_ppm_per_c = %.3f" [dict get $drift hot_half]]
+            puts [format "signed_ppm_per_c = %.3f" [dict get $drift worst]]
+            puts [format "ppm_per_c = %.3f" [expr {abs([dict get $drift worst])}]]
         }
         default {
             error "unknown command $command"

@@ -9,8 +9,8 @@ set work [file join $root build tests periods]
 file delete -force $work
 file mkdir $work
 
-proc run_fit {folder {command linearity}} {
-    set status [catch {exec tclsh [file join $::root scripts periods.tcl] $command $folder 2>@1} output]
+proc run_fit {folder {command linearity} {options {}}} {
+    set status [catch {exec tclsh [file join $::root scripts periods.tcl] $command {*}$options $folder 2>@1} output]
     return [list $status $output]
 }
 
@@ -32,7 +32,9 @@ test double_period {a 2 us square wave gives 2 us, not 1 us} -body {
 } -result 2.000000000
 
 test rising_edges_only {falling edges that wander leave the period alone} -body {
-    wave::square $work/duty.txt 1e-6 12 1e-7 {0.2 0.5 0.7 0.3 0.6 0.4}
+    # five duties over six averaged periods: falls 2 and 8 are at duties 0.7
+    # and 0.3, so falling edges would give (6 - 0.4) / 6 = 0.933 us
+    wave::square $work/duty.txt 1e-6 12 1e-7 {0.2 0.5 0.7 0.3 0.6}
     format %.9f [expr {[periods::period_of_file $work/duty.txt] * 1e6}]
 } -result 1.000000000
 
@@ -186,33 +188,103 @@ test wakeup_truncated {fewer than 22 edges fail} -body {
     lindex [run_fit $work/wake_cut wakeup] 0
 } -result 1
 
+test wakeup_span {the settled span from -skip and -periods} -body {
+    file mkdir $work/wake_span
+    # 11 edges: periods 0.9, 1.01, four of 0.95, then 1 us from e7 on; e7 to
+    # e11 settles at 1 us, where a span one edge early would give 0.9875 us
+    wake_file $work/wake_span/wake_c5.txt 1e-7 [expr {1e-7 + 0.67e-6}] \
+        [concat 0.9e-6 1.01e-6 [lrepeat 4 0.95e-6] [lrepeat 5 1e-6]]
+    lassign [run_fit $work/wake_span wakeup {-skip 6 -periods 4}] status output
+    list $status [figure $output settled_period_ns] [figure $output first_period_error_pct] \
+        [figure $output first_edge_periods]
+} -result {0 1000.0000 1.00000 0.67050}
+
+test wakeup_default_span {without options the settled span stays e12 to e22} -body {
+    file mkdir $work/wake_default
+    # 0.95 us up to e11, then 1 us: the span e7 to e11 would give 6.316%, not 1%
+    wake_file $work/wake_default/wake_c5.txt 1e-7 [expr {1e-7 + 0.67e-6}] \
+        [concat 0.9e-6 1.01e-6 [lrepeat 9 0.95e-6] [lrepeat 11 1e-6]]
+    lassign [run_fit $work/wake_default wakeup] status output
+    list $status [figure $output settled_period_ns] [figure $output first_period_error_pct]
+} -result {0 1000.0000 1.00000}
+
+test wakeup_span_truncated {fewer edges than the span needs fail} -body {
+    file mkdir $work/wake_span_cut
+    wake_file $work/wake_span_cut/wake_c5.txt 1e-7 [expr {1e-7 + 0.67e-6}] [lrepeat 10 1e-6]
+    lassign [run_fit $work/wake_span_cut wakeup {-skip 6 -periods 4}] status output
+    list $status [string match "*10 rising edges, 11 needed*" $output]
+} -result {1 1}
+
+test wakeup_bad_span {a span that is not a count fails} -body {
+    file mkdir $work/wake_bad
+    wake_file $work/wake_bad/wake_c5.txt 1e-7 [expr {1e-7 + 0.67e-6}] [lrepeat 26 1e-6]
+    lmap span {{-skip 6 -periods 0} {-skip six -periods 4} {-skip -1 -periods 4}} {
+        lassign [run_fit $work/wake_bad wakeup $span] status output
+        list $status [string match "*is not a count*" $output]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
 test wakeup_no_pd {a waveform without pd fails} -body {
     file mkdir $work/wake_nopd
     wave::square $work/wake_nopd/wake_c5.txt 1e-6 30
     lindex [run_fit $work/wake_nopd wakeup] 0
 } -result 1
 
-# gain drift
-test drift_known {gain 1% higher at 125 C than at -40 C} -body {
-    file mkdir $work/drift
-    # 5 to 50: gain 20 ns per unit at 27 C, 19.9 cold, 20.1 hot
-    foreach {temp gain} {m40 19.9e-9 27 20e-9 125 20.1e-9} {
-        wave::square $work/drift/drift_${temp}_5.txt 1e-6 12
-        wave::square $work/drift/drift_${temp}_50.txt [expr {1e-6 + 45 * $gain}] 12
+# gain drift: a folder with the gains per unit at each temperature, 5 to 50
+proc drift_folder {folder gains} {
+    file mkdir $folder
+    foreach {temp gain} $gains {
+        wave::square $folder/drift_${temp}_5.txt 1e-6 12
+        wave::square $folder/drift_${temp}_50.txt [expr {1e-6 + 45 * $gain}] 12
     }
-    lassign [run_fit $work/drift drift] status output
-    list $status [figure $output signed_ppm_per_c] [figure $output ppm_per_c]
-} -result {0 60.606 60.606}
+}
+
+proc drift_figures {folder} {
+    lassign [run_fit $folder drift] status output
+    list $status [figure $output cold_half_ppm_per_c] [figure $output hot_half_ppm_per_c] \
+        [figure $output signed_ppm_per_c] [figure $output ppm_per_c]
+}
+
+test drift_linear {a gain linear in temperature gives one slope in both halves} -body {
+    # 50 ppm/C of 20 ns: 20 * (1 - 67 * 50e-6) = 19.933 cold, 20 * (1 + 98 * 50e-6) = 20.098 hot
+    drift_folder $work/drift_linear {m40 19.933e-9 27 20e-9 125 20.098e-9}
+    drift_figures $work/drift_linear
+} -result {0 50.000 50.000 50.000 50.000}
+
+test drift_known {gain 1% higher at 125 C than at -40 C} -body {
+    # 19.9, 20 and 20.1 ns: 0.1 / 20 / 67 = 74.627 ppm/C cold, 0.1 / 20 / 98 = 51.020 hot
+    drift_folder $work/drift {m40 19.9e-9 27 20e-9 125 20.1e-9}
+    drift_figures $work/drift
+} -result {0 74.627 51.020 74.627 74.627}
 
 test drift_negative {a falling gain gives a negative signed drift} -body {
-    file mkdir $work/drift_down
-    foreach {temp gain} {m40 20.1e-9 27 20e-9 125 19.9e-9} {
-        wave::square $work/drift_down/drift_${temp}_5.txt 1e-6 12
-        wave::square $work/drift_down/drift_${temp}_50.txt [expr {1e-6 + 45 * $gain}] 12
-    }
-    lassign [run_fit $work/drift_down drift] status output
-    list [figure $output signed_ppm_per_c] [figure $output ppm_per_c]
-} -result {-60.606 60.606}
+    drift_folder $work/drift_down {m40 20.1e-9 27 20e-9 125 19.9e-9}
+    lrange [drift_figures $work/drift_down] 1 end
+} -result {-74.627 -51.020 -74.627 74.627}
+
+test drift_bowed {a bow with equal ends is the larger half, the cold one} -body {
+    # 20.1, 20 and 20.1 ns: -0.1 / 20 / 67 = -74.627 ppm/C cold, +0.1 / 20 / 98 = 51.020 hot,
+    # where the ends alone give 0
+    drift_folder $work/drift_bowed {m40 20.1e-9 27 20e-9 125 20.1e-9}
+    drift_figures $work/drift_bowed
+} -result {0 -74.627 51.020 -74.627 74.627}
+
+test drift_hot_worst {the hot half wins when it is the larger} -body {
+    # 19.95, 20 and 19.8 ns: 0.05 / 20 / 67 = 37.313 ppm/C cold, -0.2 / 20 / 98 = -102.041 hot
+    drift_folder $work/drift_hot {m40 19.95e-9 27 20e-9 125 19.8e-9}
+    drift_figures $work/drift_hot
+} -result {0 37.313 -102.041 -102.041 102.041}
+
+test drift_no_middle {the ends without 27 C fail} -body {
+    drift_folder $work/drift_ends {m40 19.9e-9 125 20.1e-9}
+    lassign [run_fit $work/drift_ends drift] status output
+    list $status [string match "*gains at -40, 27 and 125 C*" $output]
+} -result {1 1}
+
+test drift_other_temperature {a temperature beyond the three fails} -body {
+    drift_folder $work/drift_extra {m40 19.9e-9 27 20e-9 85 20.2e-9 125 20.1e-9}
+    lindex [run_fit $work/drift_extra drift] 0
+} -result 1
 
 test drift_missing_value {a temperature with one value fails} -body {
     file mkdir $work/drift_cut
