@@ -30,8 +30,12 @@ demo: build
 tcl-test:
 	tclsh tests/all.tcl
 
+# the CPU report runs whatever the verdict, and fails over 12,000 s
 signoff: build
-	signoff run signoff/rcdc.toml
+	signoff run signoff/rcdc.toml; status=$$?; \
+	echo "== CPU seconds of the sign-off's simulations"; \
+	tclsh scripts/cpu_report.tcl build/signoff/rcdc || status=1; \
+	exit $$status
 
 test: build tcl-test counter-test signoff
 

@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# CPU seconds of every simulation in a sign-off folder, and their sum against
+# the budget. Usage: tclsh scripts/cpu_report.tcl ?-budget S? ?FOLDER?
+
+set budget 12000
+set folder build/signoff/rcdc
+if {[lindex $argv 0] eq "-budget"} {
+    set argv [lassign $argv -> budget]
+}
+if {[llength $argv]} {
+    set folder [lindex $argv 0]
+}
+
+# run.log files at any depth
+proc logs_below {folder} {
+    set found [glob -nocomplain -types f -directory $folder run.log]
+    foreach child [glob -nocomplain -types d -directory $folder *] {
+        lappend found {*}[logs_below $child]
+    }
+    return $found
+}
+
+set logs [lsort [logs_below $folder]]
+if {![llength $logs]} {
+    puts stderr "cpu_report: no run.log below $folder"
+    exit 1
+}
+
+set total 0.0
+set missing 0
+foreach log $logs {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set run [file dirname [string range $log [string length $folder/] end]]
+    set seconds [lindex [regexp -all -inline -line {^cpu_s = ([0-9.]+)$} $text] end]
+    if {$seconds eq ""} {
+        # a run that stopped before its CPU line still cost CPU: say so
+        puts [format "%-60s no CPU figure" $run]
+        incr missing
+        continue
+    }
+    puts [format "%-60s %9.1f" $run $seconds]
+    set total [expr {$total + $seconds}]
+}
+puts [format "cpu_s_total = %.1f" $total]
+puts [format "cpu_s_budget = %d" $budget]
+if {$missing} {
+    puts "cpu_report: $missing runs printed no CPU figure, so the sum is short"
+    exit 1
+}
+if {$total > $budget} {
+    puts "cpu_report: over the budget"
+    exit 1
+}

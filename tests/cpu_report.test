@@ -1,0 +1,52 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests cpu_report]
+file delete -force $work
+
+# run folders with the given run.log texts
+proc folder {name logs} {
+    set base [file join $::work $name]
+    foreach {run text} $logs {
+        file mkdir [file join $base $run]
+        set handle [open [file join $base $run run.log] w]
+        puts $handle $text
+        close $handle
+    }
+    return $base
+}
+
+proc report {base args} {
+    set status [catch {exec tclsh [file join $::root scripts cpu_report.tcl] {*}$args $base 2>@1} output]
+    return [list $status $output]
+}
+
+test sum_of_runs {two runs at two depths add up} -body {
+    set base [folder sum {spec/power/tt "iavdd_ua = 74.4\ncpu_s = 77.25" spec/cap/ss_sample_1 "cpu_s = 1.00\ncpu_s = 300.50"}]
+    lassign [report $base] status output
+    list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
+} -result {0 {{cpu_s_total = 377.8}}}
+
+test over_budget {a sum over the budget fails} -body {
+    set base [folder over {spec/convert/tt "cpu_s = 900"}]
+    lindex [report $base -budget 800] 0
+} -result 1
+
+test missing_figure {a run without its CPU line fails} -body {
+    set base [folder missing {spec/power/tt "cpu_s = 10" spec/sleep/ff "Timestep too small"}]
+    lassign [report $base] status output
+    list $status [string match "*no CPU figure*" $output]
+} -result {1 1}
+
+test garbled_figure {a CPU line that is not a number is no figure} -body {
+    set base [folder garbled {spec/power/tt "cpu_s = ten"}]
+    lindex [report $base] 0
+} -result 1
+
+test no_runs {a folder with no runs fails} -body {
+    file mkdir [file join $work empty]
+    lindex [report [file join $work empty]] 0
+} -result 1
+
+cleanupTests
