@@ -8,13 +8,14 @@
 .include benches/include/release.spice
 
 * counter
+vwindow window_host 0 0
 .include benches/include/counter_cosim.spice
 
 .control
 set num_threads=1
 save v(osc_out) v(pd_host)
 * done rises at 100.13 us
-tran 20n 100.4u
+tran 20n 100.4u 0 2n
 wrdata conversion.txt v(osc_out) v(pd_host)
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc

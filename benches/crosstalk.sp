@@ -4,6 +4,9 @@
 .param c0=1e-18 c1=10p c2=1e-18 r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 .include benches/include/release.spice
+* The capacitive runs keep ngspice's default trtol of 7, which the 50 pF
+* point stands over 21 perturbed runs. trtol=1 is for the fast resistive edges.
+.options trtol=7
 
 .control
 set num_threads=1
@@ -13,7 +16,10 @@ foreach picofarad 0 50
   alterparam c0 = $&capacitance
   alterparam c2 = $&capacitance
   reset
-  tran 2n 13u
+  * five edges, for the period e4 to e5
+  let needed_edges = 5
+  let first_stop = 100e-9 + 4.67 * (52.4e-9 * 10 + 350e-9)
+.include benches/include/until_edges.spice
   wrdata wave_{$picofarad}.txt v(osc_out)
 end
 shell tclsh $ROOT/scripts/cpu_seconds.tcl

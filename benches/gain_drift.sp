@@ -3,6 +3,9 @@
 .param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 .include benches/include/release.spice
+* The capacitive runs keep ngspice's default trtol of 7, which the 50 pF
+* point stands over 21 perturbed runs. trtol=1 is for the fast resistive edges.
+.options trtol=7
 
 .control
 set num_threads=1
@@ -14,8 +17,10 @@ foreach celsius -40 27 125
     reset
     * the bench sets its own temperatures, after reset
     option temp=$celsius
-    let stop = 100e-9 + 9.5 * 1.25 * (52.4e-9 * $picofarad + 310e-9)
-    tran 2n $&stop
+    * four edges, for the period e3 to e4
+    let needed_edges = 4
+    let first_stop = 100e-9 + 3.67 * (52.4e-9 * $picofarad + 350e-9)
+.include benches/include/until_edges.spice
     set label = $celsius
     if $celsius < 0
       let magnitude = -$celsius

@@ -1,21 +1,24 @@
-* Power: active AVDD current at 10 pF over ten whole periods
+* Power: active AVDD current at 10 pF over four whole periods
 .param code=1 trelease=100n
 .param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 .include benches/include/release.spice
+* The capacitive runs keep ngspice's default trtol of 7, which the 50 pF
+* point stands over 21 perturbed runs. trtol=1 is for the fast resistive edges.
+.options trtol=7
 
 .control
 set num_threads=1
 save v(osc_out) v(dvdd) i(vavdd) i(vdvdd)
-tran 20n 14u
+tran 20n 7.5u 0 2n
 let half = mean(v(dvdd)) / 2
 * a failed measure keeps the value it had
 let start = -1
 let stop = -1
 meas tran start when v(osc_out)=$&half rise=3
-meas tran stop when v(osc_out)=$&half rise=13
+meas tran stop when v(osc_out)=$&half rise=7
 if start < 0 | stop < 0
-  echo "power: fewer than 13 rising edges"
+  echo "power: fewer than 7 rising edges"
   quit 1
 end
 meas tran iavdd avg i(vavdd) from=$&start to=$&stop

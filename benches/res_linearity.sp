@@ -11,8 +11,10 @@ foreach kiloohm 8.2 10 15 20 30 40 50 64
   let resistance = $kiloohm * 1e3
   alterparam r1 = $&resistance
   reset
-  let stop = 100e-9 + 9.5 * 1.25 * (31.4e-9 * $kiloohm + 50e-9)
-  tran 2n $&stop
+  * five edges, for the period e4 to e5
+  let needed_edges = 5
+  let first_stop = 100e-9 + 4.67 * (31.4e-9 * $kiloohm + 50e-9)
+.include benches/include/until_edges.spice
   wrdata wave_{$kiloohm}.txt v(osc_out)
 end
 shell tclsh $ROOT/scripts/cpu_seconds.tcl

@@ -1,31 +1,36 @@
 * Sequence: each branch in turn, with its own sensor value, 10 us of sleep between
-* Releases follow each other by 110.4 us (5520 clocks), so every release
-* sits at the same phase of the counter's clock as in the convert bench.
-* sel changes 5 us before each release, while pd is high.
+* The first conversion has the full 100 us window and the five after it the
+* counter's 10 us window, to keep the run within its CPU budget. Each release
+* sits a whole number of clocks after the first (5520, then 1020 each), so
+* every release has the same phase of the counter's clock as in the convert
+* bench. sel and the window select change 5 us before a release, while pd is
+* high.
 .param c0=50p c1=45p c2=40p r0=64k r1=57k r2=50k
-.param first=110.5n step=110.4u awake=100.3u
+.param first=110.5n long=110.4u short=20.4u long_awake=100.3u short_awake=10.3u
+.param t1={first + long} t2={t1 + short} t3={t2 + short} t4={t3 + short} t5={t4 + short}
 .include benches/include/macro.spice
 
 * host
 vpd pd_host 0 pwl(0 {dvdd}
-+ {first} {dvdd} {first + 1n} 0 {first + awake} 0 {first + awake + 1n} {dvdd}
-+ {first + step} {dvdd} {first + step + 1n} 0 {first + step + awake} 0 {first + step + awake + 1n} {dvdd}
-+ {first + 2*step} {dvdd} {first + 2*step + 1n} 0 {first + 2*step + awake} 0 {first + 2*step + awake + 1n} {dvdd}
-+ {first + 3*step} {dvdd} {first + 3*step + 1n} 0 {first + 3*step + awake} 0 {first + 3*step + awake + 1n} {dvdd}
-+ {first + 4*step} {dvdd} {first + 4*step + 1n} 0 {first + 4*step + awake} 0 {first + 4*step + awake + 1n} {dvdd}
-+ {first + 5*step} {dvdd} {first + 5*step + 1n} 0 {first + 5*step + awake} 0 {first + 5*step + awake + 1n} {dvdd})
++ {first} {dvdd} {first + 1n} 0 {first + long_awake} 0 {first + long_awake + 1n} {dvdd}
++ {t1} {dvdd} {t1 + 1n} 0 {t1 + short_awake} 0 {t1 + short_awake + 1n} {dvdd}
++ {t2} {dvdd} {t2 + 1n} 0 {t2 + short_awake} 0 {t2 + short_awake + 1n} {dvdd}
++ {t3} {dvdd} {t3 + 1n} 0 {t3 + short_awake} 0 {t3 + short_awake + 1n} {dvdd}
++ {t4} {dvdd} {t4 + 1n} 0 {t4 + short_awake} 0 {t4 + short_awake + 1n} {dvdd}
++ {t5} {dvdd} {t5 + 1n} 0 {t5 + short_awake} 0 {t5 + short_awake + 1n} {dvdd})
+vwindow window_host 0 pwl(0 0 {t1 - 5u} 0 {t1 - 5u + 1n} {dvdd})
 * codes 0 1 2 3 4 5
 vsel0 sel0_host 0 pwl(0 0
-+ {first + step - 5u} 0 {first + step - 5u + 1n} {dvdd}
-+ {first + 2*step - 5u} {dvdd} {first + 2*step - 5u + 1n} 0
-+ {first + 3*step - 5u} 0 {first + 3*step - 5u + 1n} {dvdd}
-+ {first + 4*step - 5u} {dvdd} {first + 4*step - 5u + 1n} 0
-+ {first + 5*step - 5u} 0 {first + 5*step - 5u + 1n} {dvdd})
++ {t1 - 5u} 0 {t1 - 5u + 1n} {dvdd}
++ {t2 - 5u} {dvdd} {t2 - 5u + 1n} 0
++ {t3 - 5u} 0 {t3 - 5u + 1n} {dvdd}
++ {t4 - 5u} {dvdd} {t4 - 5u + 1n} 0
++ {t5 - 5u} 0 {t5 - 5u + 1n} {dvdd})
 vsel1 sel1_host 0 pwl(0 0
-+ {first + 2*step - 5u} 0 {first + 2*step - 5u + 1n} {dvdd}
-+ {first + 4*step - 5u} {dvdd} {first + 4*step - 5u + 1n} 0)
++ {t2 - 5u} 0 {t2 - 5u + 1n} {dvdd}
++ {t4 - 5u} {dvdd} {t4 - 5u + 1n} 0)
 vsel2 sel2_host 0 pwl(0 0
-+ {first + 4*step - 5u} 0 {first + 4*step - 5u + 1n} {dvdd})
++ {t4 - 5u} 0 {t4 - 5u + 1n} {dvdd})
 
 * counter
 .include benches/include/counter_cosim.spice
@@ -33,7 +38,9 @@ vsel2 sel2_host 0 pwl(0 0
 .control
 set num_threads=1
 save v(osc_out) v(pd_host)
-tran 20n 654.6u
+* The last done rises near 202.1 us. The step is capped at 1 ns, because at
+* 2 ns the 50 pF conversion stopped at an edge.
+tran 20n 202.6u 0 1n
 wrdata conversion.txt v(osc_out) v(pd_host)
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc

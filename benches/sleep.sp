@@ -8,7 +8,7 @@
 set num_threads=1
 save i(vavdd) i(vdvdd)
 * a transient, because a failed operating point would pass silently
-tran 10n 20u
+tran 10n 20u 0 10n
 meas tran iavdd avg i(vavdd) from=10u to=20u
 meas tran idvdd avg i(vdvdd) from=10u to=20u
 let iavdd_ua = -iavdd * 1e6

@@ -8,23 +8,30 @@
 set num_threads=1
 save v(osc_out) v(pd_host)
 
-* C1 at 5 pF, 22 edges
+* Each release runs to six edges, because the settled period is the mean
+* of e4 to e6.
+let needed_edges = 6
+
+* C1 at 5 pF
 alterparam code = 1
 alterparam c1 = 5p
 reset
-tran 2n 17u
+let first_stop = 100e-9 + 5.67 * (52.4e-9 * 5 + 350e-9)
+.include benches/include/until_edges.spice
 wrdata wake_c5.txt v(osc_out) v(pd_host)
 
 * C1 at 50 pF
 alterparam c1 = 50p
 reset
-tran 2n 82u
+let first_stop = 100e-9 + 5.67 * (52.4e-9 * 50 + 350e-9)
+.include benches/include/until_edges.spice
 wrdata wake_c50.txt v(osc_out) v(pd_host)
 
 * R1 at 8.2 kOhm, where the first counted period comes soonest
 alterparam code = 4
 reset
-tran 1n 9u
+let first_stop = 100e-9 + 5.67 * (31.4e-9 * 8.2 + 50e-9)
+.include benches/include/until_edges.spice
 wrdata wake_r8.2.txt v(osc_out) v(pd_host)
 
 shell tclsh $ROOT/scripts/cpu_seconds.tcl

@@ -12,7 +12,7 @@ cpd pd 0 50f
 vosc osc_source 0 pulse(0 {dvdd} {first_edge} 1n 1n {period/2} {period})
 rosc osc_source osc_out 1k
 cosc osc_out 0 50f
-* window of 1000 cycles when window_short is 1, else 5000
+* window of 500 cycles when window_short is 1, else 5000
 vwindow window 0 {dvdd * window_short}
 
 * internal clock, counts bridged back to volts: fine on a pulse source, but
@@ -58,7 +58,7 @@ let clock_first = 10n
 let clock_period = 20n
 let window_cycles = 5000
 if v(window)[0] > v(dvdd)[0] / 2
-  let window_cycles = 1000
+  let window_cycles = 500
 end
 echo "window_cycles = $&window_cycles"
 let release = ceil((1000.5n - clock_first)/clock_period)

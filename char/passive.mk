@@ -11,3 +11,14 @@ $(addprefix char-,$(PASSIVE_DECKS)): char-%: netlists
 	  echo "== $* $$corner"; \
 	  tclsh scripts/run_deck.tcl char/$*.sp $$corner | grep -E '^[a-z_0-9]+ = ' || exit 1; \
 	done
+
+# the eight capacitive points of the first bench against the five of
+# cap_linearity, at typical, run once outside CI
+CAP_POINTS := build/char/cap_points/tt_1p20V_27C
+.PHONY: char-cap_points
+char-cap_points: build
+	tclsh scripts/run_deck.tcl char/cap_points.sp tt_1p20V_27C $(CAP_POINTS) > $(CAP_POINTS).log
+	@echo "== eight points"; tclsh scripts/periods.tcl linearity -skip 1 -periods 1 $(CAP_POINTS)
+	@rm -rf $(CAP_POINTS)_five; mkdir -p $(CAP_POINTS)_five
+	@cp $(addprefix $(CAP_POINTS)/wave_,$(addsuffix .txt,5 10 15 30 50)) $(CAP_POINTS)_five/
+	@echo "== five points"; tclsh scripts/periods.tcl linearity -skip 1 -periods 1 $(CAP_POINTS)_five

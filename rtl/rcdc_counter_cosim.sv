@@ -18,7 +18,7 @@ module rcdc_counter_cosim (
     parameter real HALF_PERIOD = 10.0;
     parameter real RESET_START = 1.0;
     parameter real RESET_END = 5.0;
-    parameter int SHORT_WINDOW_CYCLES = 1000;
+    parameter int SHORT_WINDOW_CYCLES = 500;
     parameter int LONG_WINDOW_CYCLES = 5000;
 
     logic        clk;

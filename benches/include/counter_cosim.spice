@@ -10,7 +10,7 @@
 * still. Outputs that changed at done, bridged to analog nodes or left
 * digital, ended in 'time reversal in Icarus Shim' whenever ngspice rejected
 * the step across them.
-* The including deck drives window_host, high for the short window of 1000
+* The including deck drives window_host, high for the short window of 500
 * cycles and low for 5000. The counter latches it at release.
 
 .include $ROOT/build/cosim/rcdc_counter_model.spice

@@ -11,8 +11,10 @@ xdut avdd 0 dvdd pd sel2 sel1 sel0 osc_out
 xboard cdrv0 csns0 cdrv1 csns1 cdrv2 csns2 rdrv0 rsns0 rdrv1 rsns1 rdrv2 rsns2 0 rcdc_board
 + c0={c0} c1={c1} c2={c2} r0={r0} r1={r1} r2={r2}
 
-* host input
-cload osc_out 0 50f
+* host input; load_out is moved in steps of 0.01 fF by the convergence runs
+.param load_out=50f
+cload osc_out 0 {load_out}
+.csparam edge_threshold={dvdd/2}
 
 * host outputs through 1 kOhm
 rpd pd_host pd 1k

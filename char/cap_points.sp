@@ -1,0 +1,25 @@
+* Capacitive linearity at the eight points of the first bench, against the five of cap_linearity
+.param code=1 trelease=100n
+.param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
+.include benches/include/macro.spice
+.include benches/include/release.spice
+* The capacitive runs keep ngspice's default trtol of 7, which the 50 pF
+* point stands over 21 perturbed runs. trtol=1 is for the fast resistive edges.
+.options trtol=7
+
+.control
+set num_threads=1
+save v(osc_out)
+foreach picofarad 5 7 10 15 20 30 40 50
+  let capacitance = $picofarad * 1e-12
+  alterparam c1 = $&capacitance
+  reset
+  * three edges, for the first counted period e2 to e3
+  let needed_edges = 3
+  let first_stop = 100e-9 + 2.67 * (52.4e-9 * $picofarad + 350e-9)
+.include benches/include/until_edges.spice
+  wrdata wave_{$picofarad}.txt v(osc_out)
+end
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
+.endc
+.end
