@@ -11,11 +11,12 @@ The first clamp was built of the kit's dpantenna diodes, with a dpantenna of
 each well's size standing in for the well's junction to the substrate. Its
 run with a pnpMPA beside each diode gave a node current of 47 nA at the
 bottom of the swing against a budget of 1 nA, and six junctions above 0.22 V
-forward (the worst 0.34 V) at ff_1p32V_125C. In the whole circuit the same
-cell stopped a third of the linearity transients with 'timestep too small'
-at a clamp diode. The kit's p+/n-well diode model is made for reverse bias
-only, and its series resistance leaves the inner nodes almost without
-capacitance. Removing the well stand-ins helped only some runs.
+forward (the worst 0.34 V) at ff_1p32V_125C. The kit's p+/n-well diode
+model is made for reverse bias only. In the whole circuit about a third of
+the linearity transients stopped with 'timestep too small' at a clamp diode,
+which was first taken for the clamp's fault. It was not, as the section on
+convergence below shows: the message names the last device that ngspice
+loaded.
 
 Each junction is now the kit's pnpMPA, emitter as anode, base as cathode and
 collector on the substrate, which is the device that the layout holds. The
@@ -95,19 +96,83 @@ the cosimulation wrapper.
 Convergence of the whole circuit
 --------------------------------
 
-The whole circuit first took 13 Newton iterations a time point, and runs
-stopped with 'timestep too small' at oscillator edges, mostly reported at the
-first junction of an idle branch's clamp. 1 TOhm from every node to ground
-(``rshunt``) brought the iterations to about five a time point. No set of
-options tried since stops every failure. Each of gmin at 10 pS, ``itl4=100``,
-a looser abstol (100 pA) and vntol (100 uV), ``trtol=1``, trapezoidal
-integration, ``cshunt`` of 0.1 and 1 fF and larger clamp junctions cleared
-some of the cases that had stopped and stopped others, about one transient in
-eight to one in fifteen. The sign-off keeps gear integration with rshunt,
-gmin, itl4, abstol, vntol and trtol=1, which cleared six of seven such cases
-at tt, ss and ff. trtol=1 is what ngspice sets by itself once an XSPICE
-device is present. A run that stops gives no figure, and the rows it leaves
-unmeasured stand in the pending list. The cause is not found yet.
+Whole-circuit transients stopped with 'timestep too small' at an oscillator
+edge, in about one run in eight, and at ss_1p08V_m40C in most of them. Each
+stop is one Newton attempt across a long time step at an edge, whose iterates
+reach kilovolts within 15 iterations and then Inf. ngspice 45 retries the step
+from that iterate, because its OSDI devices (every SG13G2 MOS, rppd and
+rhigh) take their voltages from the last iterate and a rejected step does not
+restore the last accepted solution. Every smaller retry then fails as well.
+The message named an idle branch's clamp only because its junctions were the
+last devices loaded, and with the clamps removed it named the gate's pd_n.
+Options that change the steps (gmin, itl4, abstol, vntol, trtol, trapezoidal
+integration, cshunt, larger clamp junctions) moved the stops from one run to
+another, and a 0.01 fF change of a load does the same, so a single run that
+passes proves nothing.
+
+The fix is an explicit maximum step on every whole-circuit transient: 1 ns
+where a period is measured (linearity, crosstalk, wake-up, drift) and on the
+sequence, 2 ns on convert and power, and 10 ns in sleep, which has no edge.
+Before the change, 11 runs each with the output load at 50 fF + k·0.01 fF
+(k = -5 to 5) gave these stops: the 50 pF point of cap_linearity at
+ss_1p08V_m40C 11 of 11 at 2 ns and 0 of 11 at 1 ns, and convert at
+ss_1p08V_m40C to 40 us 10 of 11 at 20 ns and 0 of 11 at 2 ns. The sequence
+at 2 ns then stopped 5.9 us into its 50 pF conversion at typical, so it runs
+at 1 ns.
+
+``make convergence`` runs each case with k = -10 to 10, one run folder each,
+and counts the stops. The 8.2 kOhm case was added when that point of
+res_linearity stopped at typical with trtol at its default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Maximum step
+     - Options
+     - Stopped
+   * - 50 pF point of cap_linearity
+     - ss_1p08V_m40C
+     - 1 ns
+     - trtol=1
+     - 0 of 21
+   * - the same
+     - ss_1p08V_m40C
+     - 1 ns
+     - trtol=7, as the capacitive benches run
+     - CAP50_TRTOL7
+   * - convert to 40 us
+     - ss_1p08V_m40C
+     - 2 ns
+     - trtol=1 (ngspice's own with the counter)
+     - CONVERT_RESULT
+   * - the same
+     - ss_1p08V_m40C
+     - 2 ns
+     - reltol=1e-3
+     - 10 of 15
+   * - 8.2 kOhm point of res_linearity
+     - tt_1p20V_27C
+     - 1 ns
+     - trtol=1
+     - 0 of 21
+   * - the same
+     - tt_1p20V_27C
+     - 1 ns
+     - trtol=7
+     - 1 of 17
+
+Unless the table says otherwise the options are those of the sign-off, with
+reltol at 1e-4. The options are kept where these runs show that they matter.
+reltol stays at 1e-4, because at 1e-3 convert stopped in 10 of 15 runs
+(and the 8.2 kOhm point once at typical). trtol=1 stays for the project,
+because the resistive edges stopped without it, while the capacitive benches
+(cap_linearity, crosstalk, gain_drift, power) set the default of 7 in their
+decks to save CPU. rshunt (1 TOhm from every node) stays, because it brought
+the Newton iterations from about 13 to 5 a time point. gmin at 10 pS, itl4,
+and the looser abstol and vntol date from before the step was capped, and no
+run has yet shown whether they still matter.
 
 Measures in the sequence bench
 ------------------------------
@@ -170,14 +235,90 @@ folder at each done, and its output vector stays still. A pulse source of
 with this build, one clock more than the internal clock gave, because the XSPICE
 oscillator's edges are not exactly on the 20 ns grid.
 
+Counter clock in the whole-circuit benches
+------------------------------------------
+
+The count script and the comments of the benches took the counter's clock to
+rise first at 10 ns, as the wrapper's own clock does. The XSPICE oscillator
+of the whole-circuit benches was set with ``init_phase=180`` and rose first
+at 20 ns, so the reference sampled the analog edges 10 ns off the counter's
+clock. On the pulse deck of ``char/cosim_demo_external.sp`` wired through
+the benches' include, this read 4859 clocks against a reference of 4858, one
+count, and it may be the count of error that convert showed at typical in
+the CI run of commit b84a7ae. ``init_phase=0`` puts the first rising edge at
+10 ns. The external-clock demo now ends its window at 101.0102 us, as the
+internal clock does.
+
+An adc_bridge reports a crossing at the first analog time point after it, so
+every deck that the count script judges needs the small maximum step of the
+counting runs. On a pulse deck with no maximum step an edge reached the
+counter 9.5 ns late and cost a clock.
+
+Period script tests
+-------------------
+
+The swapped-edge test of the period script could not fail. Its six-entry
+duty list repeated over exactly the six averaged periods, so falling edges
+gave the same mean as rising ones, and a copy of the script that took
+falling crossings passed it. A five-entry duty list fixes this. Run once on
+that mutant copy, the rewritten test failed (0.933 us for 1 us), and so did
+four of the wake-up tests, while the old test had passed.
+
+The gain drift took only the -40 and 125 C gains, so a bow was hidden (gains
+of 20.1, 20.0 and 20.1 ns/pF gave 0 ppm/C). It now reports the larger
+magnitude of the two half-range slopes, each against the gain at 27 C, and
+fails without the three temperatures.
+
+The count script's truncated-wave test failed only because its last line
+was broken. A conversion whose waveform ends before its window closes is now
+an error, and the tests hold a clean truncation.
+
 Simulation time of the whole circuit
 ------------------------------------
 
-The whole circuit has about 600 transistors in PSP103, and a microsecond of
-oscillation costs 3 to 7 CPU seconds at typical. In the CI run of commit
-b84a7ae, cap_linearity took 836 CPU seconds at typical, res_linearity 735,
-wakeup 709, crosstalk 210, convert 608, power 84 and sleep 10 (at ff), and
-the whole sign-off took 39 minutes on 8 cores in the run before it. Most of that is device evaluation, so a larger maximum step saved only
-about 20%. The count benches run with a 20 ns maximum step, because their
-figures depend only on edges, while the linearity, crosstalk, wake-up and
-drift benches keep 2 ns.
+The whole circuit has about 430 MOS devices in PSP103, 48 vertical pnps and
+the kit's poly resistors, 2730 equations in all. One Newton iteration costs
+about 3.6 ms, nearly all of it in device evaluation, so the cost follows the
+time points. With the step capped, a run costs about 6.5 CPU seconds a
+simulated microsecond at 1 ns, plus 7 to 10 CPU seconds an oscillator period
+for the short steps around its two edges. The digital clock of the counter
+adds nothing (a 10 us conversion took 116 CPU seconds with the counter and
+115 without it). The figures of this section are from runs at
+tt_1p20V_27C with ``signoff sim`` and ``scripts/run_deck.tcl``.
+
+In the CI run of commit b84a7ae the sign-off took about 14,700 CPU seconds,
+with the sequence and five ss runs stopped early, and it would have needed
+about 17,000 once every run completed. The whole sign-off must stay within
+12,000 CPU seconds, so each bench's method was set from the cost above.
+
+METHOD_TABLE
+
+Each change was judged on the same waveforms where it could be.
+
+- Fewer periods. The oscillator settles within the first counted period at
+  typical and slow corners (0.003% from e2 to e9 at 10 pF, 4 ppm at 50 pF at
+  ss_1p08V_m40C), but at ff_1p32V_125C the period still creeps up by 0.05%
+  over the first twelve periods. Against the mean of e3 to e9, the first
+  counted period (e2 to e3) moved the capacitive worst residual by +0.0008
+  points at typical and +0.013 at ff (0.1245 and 0.1842% against 0.1237 and
+  0.1710% on the seven points to 40 pF), so the capacitive figure is read a
+  little high at ff. The resistive period from e4 to e5 moved its figure by
+  -0.0025 points at ff (0.2572 against 0.2597%), where e2 to e3 would have
+  moved it by -0.023 and was not taken. The wake-up reference from e4 to e6
+  reads lower at ff than one from e12 on (0.067% against 0.085% at 5 pF and
+  0.048% against 0.074% at 8.2 kOhm, on the linearity waveforms of that
+  corner).
+- Runs end at their edges. Each period-measuring run pauses at the time by
+  which the typical corner has its edges and goes on in steps of 5% until
+  they are in (``benches/include/until_edges.spice``), where a fixed margin
+  of 25% for the slow corner was spent at every corner before.
+- Fewer points. CAP_POINTS_RESULT
+- Step control. The capacitive benches leave trtol at ngspice's default of
+  7, which moved the 10 pF period by +0.005% and cut its CPU by 17% in an
+  8 us run at typical, and moved the power figure by -0.02%. The resistive
+  runs keep trtol=1 (see the convergence table), and ngspice sets it for
+  the runs with the counter. reltol at 1e-3 cut the CPU by a further
+  quarter but stopped convert, so reltol stays at 1e-4.
+- The sequence's later conversions use the counter's short window of 500
+  cycles. A 2 ns maximum step stopped its 50 pF conversion at 5.9 us at
+  typical, so the sequence runs at 1 ns.

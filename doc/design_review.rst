@@ -71,9 +71,9 @@ First review
      - medium
      - Outputs change only at done, the sequence uses the long-period ends and
        starts first, CPU is budgeted per edge.
-     - CPU seconds printed by every bench, CI's total time in its log.
-       signoff runs the rows in the order of the locked table, so the
-       sequence does not start first
+     - CPU seconds printed by every bench and summed by CI, CI's total time
+       in its log. The locked table lists the sequence and convert first, and
+       signoff starts rows in that order
    * - R7
      - One 10 pF cap_cmim is 6,667 um², over the kit's largest MIM device
        (rule MIM.g).
@@ -195,3 +195,131 @@ the plan and is now covered as below.
        the three rows on its extracted netlist at every corner.
      - pending until the core is drawn (``extracted_core`` in the pending
        list)
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole schematic was reviewed by running its CI on a clean clone,
+reading every leaf netlist and bench, running operating points and the input
+stage's residual run at a crossing, and scoring the convergence failure over
+perturbed runs of one failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Transients stopped with 'timestep too small' at an oscillator edge.
+       One Newton attempt across a long step diverged, and ngspice 45
+       retried from the non-finite iterate. The clamp named in the message
+       was only the last device loaded.
+     - high
+     - An explicit maximum step on every whole-circuit transient, 1 ns where
+       a period is measured and 2 ns where edges are counted.
+     - ``make convergence`` (outside CI, 42 perturbed runs, result in the
+       design notes); every bench of the CI run completes
+   * - L2
+     - The comparator's two-stage gain falls from 38.6 at ss, -40 C to 7.0 at
+       ff_1p08V_125C, so its own residual is 0.281% there against 0.15%.
+     - high
+     - Not fixed yet. A bias that holds the gain near 20 or more at every
+       corner and crossing.
+     - the drawn rcdc_sense row ``sense_residual`` (pending, its
+       configuration is not built); ``make char-sense_residual`` at
+       ff_1p32V_125C (outside CI)
+   * - L3
+     - The clamp touches the substrate, so at ff, 125 C it draws 128 nA and
+       one junction sees 0.47 V forward.
+     - high
+     - Not fixed yet. Nothing on the node may touch the substrate.
+     - ``make char-clamp`` at ff_1p32V_125C (outside CI); pending as
+       ``budget_clamp_current``
+   * - L4
+     - The preamp tail has 0.1 V at ss, -40 C and carries 82% of its target.
+     - medium
+     - Not fixed yet. A wider tail device, and the enable switch out of the
+       tail stack.
+     - pending as ``tail_headroom`` until the sense bench prints the margin
+   * - L5
+     - The period script's swapped-edge test could not fail, because its duty
+       list repeated over exactly the averaged periods.
+     - medium
+     - A five-entry duty list over six averaged periods. A falling-edge
+       mutant now fails that test and four wake-up tests.
+     - ``rising_edges_only`` in the period script's tests, with the mutant
+       run recorded in the design notes
+   * - L6
+     - The gain drift used only the -40 and 125 C gains, so a bow gave
+       0 ppm/C.
+     - medium
+     - The larger magnitude of the two half-range slopes, each against the
+       gain at 27 C.
+     - ``gain_drift``; ``drift_bowed`` and ``drift_hot_worst`` in the period
+       script's tests
+   * - L7
+     - The count script's truncated-wave test failed only on a broken last
+       line, never on a clean truncation.
+     - low
+     - A conversion whose waveform ends before its window closes is an error.
+     - the clean truncation cases in the count script's tests
+   * - L8
+     - CI needed about 17,000 CPU seconds once every run completes.
+     - high
+     - Fewer periods and points from a per-row table, the later conversions
+       of the sequence on a 20 us window, CPU seconds summed in CI.
+     - the CPU table in the design notes; CI prints each run's CPU seconds
+       and their sum
+
+A reviewer who had no part in the fixes then read the changed plan and ran
+small DC decks of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The kit's isolbox gives a false operating point when its p-well floats,
+       and without it the lower stack keeps an n-well one junction from the
+       substrate.
+     - high
+     - Not built yet. The lower stack of n+/p-well junctions only, the inner
+       ones in isolated p-wells, simulated with stand-in junctions.
+     - pending as ``budget_clamp_current`` with the clamp run at both ends of
+       the swing
+   * - M2
+     - No upper well can be fed from anything but the node.
+     - medium
+     - Not built yet. The upper stack budgeted by its effect on the period at
+       64 kOhm and on the resistive residual at ff, 125 C.
+     - pending as ``budget_clamp_current``
+   * - M3
+     - A tail that tracks rhigh flattens I·R, not gain, because gm/I falls
+       1.7 times per stage from -40 to 125 C.
+     - high
+     - Not built yet. A constant-gm bias on the loads' rhigh or loads whose
+       gain is a device ratio.
+     - the drawn rcdc_sense row ``sense_residual`` (pending)
+   * - M4
+     - rztc_drift at every corner cannot be met, because rhigh moves 25%
+       against 10% for rppd.
+     - high
+     - The locked row holds at typical only, and the datasheet will state the
+       corner figures.
+     - the drawn rcdc_rztc row ``rztc_drift`` (pending, its configuration is
+       not built)
+   * - M5
+     - The CPU budget could not hold the rows at the first methods.
+     - high
+     - 12,000 CPU seconds for the whole sign-off, each bench's method set
+       from a per-row table.
+     - the CPU table in the design notes; CI's printed sum

@@ -72,6 +72,22 @@ The sensor pins are ordered cdrv0 csns0 cdrv1 csns1 cdrv2 csns2 rdrv0 rsns0
 rdrv1 rsns1 rdrv2 rsns2 avss, so every sense pin sits between its own drive pin
 and a drive pin that a parked driver holds low.
 
+## Ports of rcdc_counter
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz conversion clock |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | the host's power-down; the first clock edge that samples it low is the release |
+| osc_out | input | the macro's output, through a two-flop synchroniser |
+| window_cycles[12:0] | input | window length in clock cycles, latched at release; 5000 gives the 100 us conversion |
+| n_periods[15:0], n_clocks[15:0] | output | whole periods from the second counted edge, and the clocks across them; change only when done rises |
+| done | output | high from the end of the window until pd rises |
+
+A window with fewer than two edges reads n_periods = 0. The whole-circuit
+sequence bench uses 500-cycle windows after its first conversion, to fit its
+CPU budget, and every other figure comes from 100 us windows.
+
 ## Use
 
 `make` netlists the leaf cells, builds the counter for ngspice's d_cosim, and
