@@ -141,12 +141,12 @@ res_linearity stopped at typical with trtol at its default.
      - ss_1p08V_m40C
      - 1 ns
      - trtol=7, as the capacitive benches run
-     - CAP50_TRTOL7
+     - 0 of 21
    * - convert to 40 us
      - ss_1p08V_m40C
      - 2 ns
      - trtol=1 (ngspice's own with the counter)
-     - CONVERT_RESULT
+     - 0 of 21
    * - the same
      - ss_1p08V_m40C
      - 2 ns
@@ -164,7 +164,9 @@ res_linearity stopped at typical with trtol at its default.
      - 1 of 17
 
 Unless the table says otherwise the options are those of the sign-off, with
-reltol at 1e-4. The options are kept where these runs show that they matter.
+reltol at 1e-4. With the sign-off's options the three cases gave 0 of 63
+stopped, in 16,423 CPU seconds (``make convergence``, read back with
+``tclsh scripts/convergence.tcl -report``). The options are kept where these runs show that they matter.
 reltol stays at 1e-4, because at 1e-3 convert stopped in 10 of 15 runs
 (and the 8.2 kOhm point once at typical). trtol=1 stays for the project,
 because the resistive edges stopped without it, while the capacitive benches
@@ -219,6 +221,16 @@ from the schematic.
      - ff_1p32V_125C
      - 28 fF
      - below 60 fF
+   * - convergence, three cases in 21 load variants each
+       (``make convergence``)
+     - ss_1p08V_m40C and tt_1p20V_27C
+     - see the table in the section on convergence
+     - no run stopping
+   * - capacitive residual on the eight points of the first bench against
+       the five of cap_linearity (``make char-cap_points``)
+     - tt_1p20V_27C
+     - CAP_POINTS_FIGURES
+     - method check
 
 Counter outputs in the cosimulation
 -----------------------------------
@@ -231,9 +243,9 @@ in as an input event nor count outputs left digital cured it, because any
 output event at done sets a time point that ngspice may still reject. The
 cosimulation wrapper now writes n_periods and n_clocks to a file in the run
 folder at each done, and its output vector stays still. A pulse source of
-1.23 us, as in ``char/cosim_demo.sp``, then gives 79 periods and 4859 clocks
-with this build, one clock more than the internal clock gave, because the XSPICE
-oscillator's edges are not exactly on the 20 ns grid.
+1.23 us, as in ``char/cosim_demo.sp``, then gave 79 periods and 4859 clocks
+with this build, one clock more than the internal clock gave. The next
+section gives the cause.
 
 Counter clock in the whole-circuit benches
 ------------------------------------------

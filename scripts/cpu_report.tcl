@@ -11,9 +11,13 @@ if {[llength $argv]} {
     set folder [lindex $argv 0]
 }
 
-# run.log files at any depth
+# ngspice logs at any depth: a run.log beside its run.sp, since signoff's
+# own logs (a fault's copy of the run) share the name
 proc logs_below {folder} {
-    set found [glob -nocomplain -types f -directory $folder run.log]
+    set found {}
+    if {[file exists [file join $folder run.sp]]} {
+        set found [glob -nocomplain -types f -directory $folder run.log]
+    }
     foreach child [glob -nocomplain -types d -directory $folder *] {
         lappend found {*}[logs_below $child]
     }
@@ -22,7 +26,7 @@ proc logs_below {folder} {
 
 set logs [lsort [logs_below $folder]]
 if {![llength $logs]} {
-    puts stderr "cpu_report: no run.log below $folder"
+    puts stderr "cpu_report: no simulation below $folder"
     exit 1
 }
 

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests cpu_report]
 file delete -force $work
 
-# run folders with the given run.log texts
+# run folders with the given run.log texts, each beside its deck
 proc folder {name logs} {
     set base [file join $::work $name]
     foreach {run text} $logs {
@@ -13,6 +13,7 @@ proc folder {name logs} {
         set handle [open [file join $base $run run.log] w]
         puts $handle $text
         close $handle
+        close [open [file join $base $run run.sp] w]
     }
     return $base
 }
@@ -43,6 +44,15 @@ test garbled_figure {a CPU line that is not a number is no figure} -body {
     set base [folder garbled {spec/power/tt "cpu_s = ten"}]
     lindex [report $base] 0
 } -result 1
+
+test tool_log {a log without a deck beside it is no simulation} -body {
+    set base [folder tool {faults/slip/run/spec/sleep/ff "cpu_s = 11.0"}]
+    set handle [open [file join $base faults slip run.log] w]
+    puts $handle "SIGNOFF FAIL"
+    close $handle
+    lassign [report $base] status output
+    list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
+} -result {0 {{cpu_s_total = 11.0}}}
 
 test no_runs {a folder with no runs fails} -body {
     file mkdir [file join $work empty]
