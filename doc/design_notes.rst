@@ -166,12 +166,14 @@ res_linearity stopped at typical with trtol at its default.
 Unless the table says otherwise the options are those of the sign-off, with
 reltol at 1e-4. With the sign-off's options the three cases gave 0 of 63
 stopped, in 16,423 CPU seconds (``make convergence``, read back with
-``tclsh scripts/convergence.tcl -report``). The options are kept where these runs show that they matter.
-reltol stays at 1e-4, because at 1e-3 convert stopped in 10 of 15 runs
-(and the 8.2 kOhm point once at typical). trtol=1 stays for the project,
+``tclsh scripts/convergence.tcl -report``). The options are kept where these
+runs show that they matter. reltol stays at 1e-4, because at 1e-3 convert
+stopped in 10 of 15 runs, and the 8.2 kOhm point of res_linearity once at
+typical. trtol=1 stays for the project,
 because the resistive edges stopped without it, while the capacitive benches
 (cap_linearity, crosstalk, gain_drift, power) set the default of 7 in their
-decks to save CPU. rshunt (1 TOhm from every node) stays, because it brought
+decks to save CPU. The power bench runs at 2 ns with trtol at 7, a pairing
+that no case of the target scores yet. rshunt (1 TOhm from every node) stays, because it brought
 the Newton iterations from about 13 to 5 a time point. gmin at 10 pS, itl4,
 and the looser abstol and vntol date from before the step was capped, and no
 run has yet shown whether they still matter.
@@ -229,7 +231,7 @@ from the schematic.
    * - capacitive residual on the eight points of the first bench against
        the five of cap_linearity (``make char-cap_points``)
      - tt_1p20V_27C
-     - CAP_POINTS_FIGURES
+     - 0.1519% on eight points, 0.1486% on five
      - method check
 
 Counter outputs in the cosimulation
@@ -254,11 +256,10 @@ The count script and the comments of the benches took the counter's clock to
 rise first at 10 ns, as the wrapper's own clock does. The XSPICE oscillator
 of the whole-circuit benches was set with ``init_phase=180`` and rose first
 at 20 ns, so the reference sampled the analog edges 10 ns off the counter's
-clock. On the pulse deck of ``char/cosim_demo_external.sp`` wired through
-the benches' include, this read 4859 clocks against a reference of 4858, one
-count, and it may be the count of error that convert showed at typical in
-the CI run of commit b84a7ae. ``init_phase=0`` puts the first rising edge at
-10 ns. The external-clock demo now ends its window at 101.0102 us, as the
+clock. On a pulse-source deck wired through the benches' include, this read
+4859 clocks against a reference of 4858, one count. ``init_phase=0`` puts the
+first rising edge at 10 ns, and convert at typical now reads 0 counts, where
+the CI run of commit b84a7ae read 1. The external-clock demo now ends its window at 101.0102 us, as the
 internal clock does.
 
 An adc_bridge reports a crossing at the first analog time point after it, so
@@ -281,9 +282,26 @@ of 20.1, 20.0 and 20.1 ns/pF gave 0 ppm/C). It now reports the larger
 magnitude of the two half-range slopes, each against the gain at 27 C, and
 fails without the three temperatures.
 
+In the CI run named in the section on simulation time, the gain drift's
+halves are -24.8 and +65.0 ppm/C at typical, where the end-to-end figure of
+the first bench had read 28.2 ppm/C.
+
 The count script's truncated-wave test failed only because its last line
 was broken. A conversion whose waveform ends before its window closes is now
 an error, and the tests hold a clean truncation.
+
+Runs that judge the runs
+------------------------
+
+The convergence target reads the sign-off's options as each run starts, so
+an edit of them while it ran mixed two sets of options in one count (every
+stop then fell in the runs at reltol 1e-3). The target now fails any run
+whose options differ from the sign-off's.
+
+The first CPU report counted every run.log below the sign-off's folder,
+and a planted fault's copy of the run keeps signoff's own log under that
+name, with no CPU line, so the report failed CI with a sum short of one run.
+It now counts only a run.log that sits beside its run.sp.
 
 Simulation time of the whole circuit
 ------------------------------------
@@ -303,7 +321,59 @@ with the sequence and five ss runs stopped early, and it would have needed
 about 17,000 once every run completed. The whole sign-off must stay within
 12,000 CPU seconds, so each bench's method was set from the cost above.
 
-METHOD_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 18 22
+
+   * - Row
+     - Bench and method
+     - Runs
+     - CPU seconds in CI
+   * - sequence
+     - six conversions, 100 us at 50 pF and then five 10 us windows, each
+       after 10 us of sleep, 1 ns maximum step
+     - tt
+     - 1427
+   * - convert
+     - 100 us at 10 pF, 2 ns
+     - tt, ss, ff
+     - 982, 904, 1033
+   * - cap_linearity and its mismatch row
+     - five points to three edges each (e2 to e3), 1 ns, trtol 7
+     - tt, ss, ff, six samples at tt
+     - 190, 210, 203; samples 192 to 204; 1786 in all
+   * - res_linearity
+     - eight points to five edges each (e4 to e5), 1 ns
+     - tt, ss, ff
+     - 450, 445, 452
+   * - crosstalk
+     - 10 pF with both loads, five edges each (e4 to e5), 1 ns, trtol 7
+     - tt, ss, ff
+     - 80, 91, 85
+   * - wakeup and startup
+     - three releases to six edges each (reference e4 to e6), 1 ns
+     - tt, ss, ff
+     - 236, 257, 237
+   * - sleep
+     - 20 us in power-down, 10 ns
+     - ff, and the planted fault at ff
+     - 15, 11
+   * - power
+     - four periods at 10 pF, 2 ns, trtol 7
+     - tt
+     - 58
+   * - gain_drift
+     - 5 and 50 pF at -40, 27 and 125 C, four edges each, 1 ns, trtol 7
+     - tt
+     - 320
+   * - all
+     -
+     -
+     - 8866
+
+The CPU seconds are those that ``scripts/cpu_report.tcl`` summed after the
+sign-off in ``.ci/run`` on a clean clone of commit d47b015, on 2026-12-23,
+whose CI took 1641 s on 8 cores. The corners are listed as tt, ss, ff.
 
 Each change was judged on the same waveforms where it could be.
 
@@ -324,7 +394,11 @@ Each change was judged on the same waveforms where it could be.
   which the typical corner has its edges and goes on in steps of 5% until
   they are in (``benches/include/until_edges.spice``), where a fixed margin
   of 25% for the slow corner was spent at every corner before.
-- Fewer points. CAP_POINTS_RESULT
+- Fewer points. The capacitive line is fitted on 5, 10, 15, 30 and 50 pF in
+  place of eight points. On the same eight waveforms at typical
+  (``make char-cap_points``) the five points gave 0.1486% against 0.1519%,
+  -0.0033 points, with the worst point at 5 pF in both. The resistive line
+  keeps its eight points.
 - Step control. The capacitive benches leave trtol at ngspice's default of
   7, which moved the 10 pF period by +0.005% and cut its CPU by 17% in an
   8 us run at typical, and moved the power figure by -0.02%. The resistive

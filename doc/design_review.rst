@@ -271,7 +271,7 @@ perturbed runs of one failing case.
      - CI needed about 17,000 CPU seconds once every run completes.
      - high
      - Fewer periods and points from a per-row table, the later conversions
-       of the sequence on a 20 us window, CPU seconds summed in CI.
+       of the sequence on a 10 us window, CPU seconds summed in CI.
      - the CPU table in the design notes; CI prints each run's CPU seconds
        and their sum
 

@@ -1,8 +1,7 @@
-* Control lines: one transient with a 1 ns maximum step, run until osc_out has
-* risen needed_edges times. The deck sets needed_edges and first_stop, the
-* time by which the typical corner has those edges. The run pauses there and
-* goes on in steps of 5% until the edges are in, or ends at twice first_stop,
-* which leaves the period script too few edges to pass.
+* Control lines of a period run. The transient pauses at first_stop, where
+* the typical corner has its needed_edges rising edges, and goes on in steps
+* of 5% until they are in. It ends at twice first_stop, which leaves the
+* period script too few edges to pass.
 let last_stop = 2 * first_stop
 let next_stop = first_stop
 stop when time > $&next_stop

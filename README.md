@@ -35,26 +35,28 @@ model is not built yet.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | Kind |
 |---|---|---|---|---|---|
-| Capacitive linearity, worst residual of reading | at most 0.5% | 0.158% | not measured (run stopped) | 0.216% | schematic |
-| the same, six fixed-seed mismatch samples | at most 0.5% | 0.143 to 0.164% | | | schematic |
-| Resistive linearity, worst residual of reading | at most 0.5% | 0.115% | 0.138% | 0.258% | schematic |
-| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0008% | 0.00003% | 0.0011% | schematic |
-| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.005%, 0.001%, 0.005% | not measured (run stopped) | 0.089%, 0.036%, 0.077% | schematic |
-| Start-up, first edge after release | at most 1 period | 0.71, 0.64, 0.76 | not measured (run stopped) | 0.71, 0.64, 0.75 | schematic |
+| Sequence, worst count error over six branches | at most 1 count | 0 counts | | | schematic |
+| Convert, count error at 10 pF | at most 1 count | 0 (113 periods, 4916 clocks) | 0 (97, 4871) | 0 (130, 4920) | schematic |
+| Capacitive linearity, worst residual of reading | at most 0.5% | 0.149% | 0.130% | 0.228% | schematic |
+| the same, six fixed-seed mismatch samples | at most 0.5% | 0.131 to 0.161% | | | schematic |
+| Resistive linearity, worst residual of reading | at most 0.5% | 0.115% | 0.132% | 0.257% | schematic |
+| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0012% | 0.0010% | 0.0001% | schematic |
+| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.004, 0.0003, 0.0006% | 0.0006, 0.0002, 0.005% | 0.067, 0.018, 0.048% | schematic |
+| Start-up, first edge after release (the same releases) | at most 1 period | 0.71, 0.64, 0.76 | 0.73, 0.65, 0.82 | 0.71, 0.64, 0.75 | schematic |
 | Sleep, AVDD current | at most 2 uA | | | 0.49 uA | schematic |
 | Power, AVDD current at 10 pF | at most 200 uA | 74.4 uA | | | schematic |
-| Convert, count error at 10 pF | at most 1 count | 1 count (113 periods, 4913 clocks) | not measured (run stopped) | 0 counts (130 periods, 4916 clocks) | schematic |
-| Sequence, worst count error over six branches | at most 1 count | not measured (run stopped) | | | schematic |
-| Capacitive gain drift (stretch) | at most 100 ppm/C | 28.2 ppm/C | | | schematic |
+| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 65.0 ppm/C (-24.8 below 27 C, +65.0 above) | | | schematic |
 
 The figures come from `signoff run signoff/rcdc.toml` within `.ci/run` on a
-clean clone of commit b84a7ae, on 2026-12-23. Runs marked as stopped ended
-with 'timestep too small' in ngspice at an oscillator edge, so they gave no
-figure (see the design notes on convergence). Model agreement, the logic's
-rows and resolution are not built yet, and nothing is extracted.
+clean clone of commit d47b015, on 2026-12-23, whose sign-off ended SIGNOFF
+OPEN and took 8,866 CPU seconds of simulation (1641 s for the whole CI on
+8 cores). Model agreement, the logic's
+rows and resolution are not built yet, and they stand in `signoff/pending`
+with every other open item. CI prints that list.
 
-Rows that are not met, or not built yet, stand in `signoff/pending` with their
-reason. CI prints that list.
+The linearity figures come from few periods a point, because the simulation
+is deterministic and every edge costs CPU. The design notes give each
+bench's method, what it moved against the longer method, and the CPU table.
 
 ## Ports of rcdc_top
 
