@@ -313,8 +313,10 @@ time points. With the step capped, a run costs about 6.5 CPU seconds a
 simulated microsecond at 1 ns, plus 7 to 10 CPU seconds an oscillator period
 for the short steps around its two edges. The digital clock of the counter
 adds nothing (a 10 us conversion took 116 CPU seconds with the counter and
-115 without it). The figures of this section are from runs at
-tt_1p20V_27C with ``signoff sim`` and ``scripts/run_deck.tcl``.
+115 without it). Unless a figure of this section names CI, it is from a run
+outside CI with ``signoff sim`` or ``scripts/run_deck.tcl``, at typical
+unless another corner is named, and the linearity comparisons are from the
+same waveforms of runs that kept eleven to sixteen edges a point.
 
 In the CI run of commit b84a7ae the sign-off took about 14,700 CPU seconds,
 with the sequence and five ss runs stopped early, and it would have needed
