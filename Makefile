@@ -30,14 +30,23 @@ demo: build
 tcl-test:
 	tclsh tests/all.tcl
 
-# the CPU report runs whatever the verdict, and fails over 12,000 s
+# the whole circuit, then each drawn leaf on its own; the CPU report runs
+# whatever the verdicts, and fails over 12,000 s
+SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost
 signoff: build
-	signoff run signoff/rcdc.toml; status=$$?; \
+	@mkdir -p build/signoff
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 || status=1; \
+	  cat build/signoff/$$config.log; \
+	done; \
 	echo "== CPU seconds of the sign-off's simulations"; \
-	tclsh scripts/cpu_report.tcl build/signoff/rcdc || status=1; \
+	tclsh scripts/cpu_report.tcl $(addprefix build/signoff/,$(SIGNOFF_CONFIGS)) || status=1; \
+	echo "== verdicts"; \
+	for config in $(SIGNOFF_CONFIGS); do tail -1 build/signoff/$$config.log; done; \
 	exit $$status
 
 test: build tcl-test counter-test signoff
 
 # block characterisation and logic targets, one fragment a block group
-include $(wildcard char/*.mk rtl/*.mk)
+include $(wildcard char/*.mk rtl/*.mk layout/*.mk)

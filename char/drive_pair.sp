@@ -10,8 +10,16 @@ ccmp cmp 0 10f
 
 xdrive cmp en d e avdd 0 rcdc_drive_pair
 
-* cdrv pin at the edge, and rdrv pin with the sensor, as vdd/2 behind 4.1k
-cd d 0 5p
+* capacitive branch at 50 pF: D's pad, sensor and Cboost into the floating
+* node with its pad, and the branch's wire estimates
+cpad_d d 0 2p
+cwire_d d 0 40f
+csensor d node 50p
+cboost d node 5p
+cpad_node node 0 2p
+cwire_node node 0 30f
+rnode node 0 1g
+* rdrv pin with the sensor, as vdd/2 behind 4.1k
 ce e 0 2p
 vmiddle middle 0 {vdd/2}
 re e middle 4.1k
@@ -32,7 +40,7 @@ meas tran edown find v(e) at=3.9u
 let e_up_ohm = (vsupply - eup)*4.1k/(eup - vsupply/2)
 let e_down_ohm = edown*4.1k/(vsupply/2 - edown)
 
-* D edges into 5 pF
+* D edges into the branch
 let low = 0.1*vsupply
 let high = 0.9*vsupply
 let half = 0.5*vsupply
@@ -56,6 +64,7 @@ let delay_d_fall_ns = 1e9*(tdfall - tcmprise)
 let delay_e_rise_ns = 1e9*(terise - tcmprise)
 
 echo "d_rise_ns = $&d_rise_ns"
+echo "rise_ns = $&d_rise_ns"
 echo "d_fall_ns = $&d_fall_ns"
 echo "e_up_ohm = $&e_up_ohm"
 echo "e_down_ohm = $&e_down_ohm"

@@ -61,6 +61,11 @@ meas tran leak_none avg i(vavdd) from=1.6u to=2u
 let ileak_picked_na = -1e9*leak_picked
 let ileak_none_na = -1e9*leak_none
 
+let delay_ns = delay_fall_ns
+if delay_rise_ns > delay_ns
+  let delay_ns = delay_rise_ns
+end
+echo "delay_ns = $&delay_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "quiet_picked_ratio = $&quiet_picked_ratio"

@@ -1,7 +1,7 @@
 # timing resistors, capacitors and clamps
 
 PASSIVE_CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_125C
-PASSIVE_DECKS := rztc cap clamp
+PASSIVE_DECKS := rztc cint_value cboost_value clamp
 
 .PHONY: passive-char $(addprefix char-,$(PASSIVE_DECKS))
 passive-char: $(addprefix char-,$(PASSIVE_DECKS))

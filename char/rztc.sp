@@ -25,12 +25,18 @@ end
 let tc_ppm_per_k = (r_hot - r_cold)/(r_room*165)*1e6
 let tc_cold_ppm_per_k = (r_room - r_cold)/(r_room*67)*1e6
 let tc_hot_ppm_per_k = (r_hot - r_room)/(r_room*98)*1e6
+* larger half, so that a bow shows
+let tc_abs_ppm_per_c = abs(tc_cold_ppm_per_k)
+if abs(tc_hot_ppm_per_k) > tc_abs_ppm_per_c
+  let tc_abs_ppm_per_c = abs(tc_hot_ppm_per_k)
+end
 echo r_kohm_m40c = $&r_cold
 echo r_kohm_27c = $&r_room
 echo r_kohm_125c = $&r_hot
 echo tc_ppm_per_k = $&tc_ppm_per_k
 echo tc_cold_ppm_per_k = $&tc_cold_ppm_per_k
 echo tc_hot_ppm_per_k = $&tc_hot_ppm_per_k
-rusage time
+echo tc_abs_ppm_per_c = $&tc_abs_ppm_per_c
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -79,8 +79,8 @@ First review
        (rule MIM.g).
      - medium
      - Cint is two 5 pF devices.
-     - the Cint schematic and its bench (``make char-cap``); DRC of the drawn
-       Cint is pending with the drawn core
+     - the Cint schematic and the row cint_value of its own configuration
+       (``signoff/rcdc_cint.toml``), which runs DRC once Cint is drawn
 
 Second review of the fixed plan
 -------------------------------

@@ -1,14 +1,15 @@
 #!/usr/bin/env tclsh
-# CPU seconds of every simulation in a sign-off folder, and their sum against
-# the budget. Usage: tclsh scripts/cpu_report.tcl ?-budget S? ?FOLDER?
+# CPU seconds of every simulation in the sign-off's folders, and their sum
+# against the budget. Usage: tclsh scripts/cpu_report.tcl ?-budget S? FOLDER...
 
 set budget 12000
-set folder build/signoff/rcdc
 if {[lindex $argv 0] eq "-budget"} {
     set argv [lassign $argv -> budget]
 }
-if {[llength $argv]} {
-    set folder [lindex $argv 0]
+set folders $argv
+if {![llength $folders]} {
+    puts stderr "usage: cpu_report.tcl ?-budget S? FOLDER..."
+    exit 2
 }
 
 # ngspice logs at any depth: a run.log beside its run.sp, since signoff's
@@ -24,28 +25,29 @@ proc logs_below {folder} {
     return $found
 }
 
-set logs [lsort [logs_below $folder]]
-if {![llength $logs]} {
-    puts stderr "cpu_report: no simulation below $folder"
-    exit 1
-}
-
 set total 0.0
 set missing 0
-foreach log $logs {
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set run [file dirname [string range $log [string length $folder/] end]]
-    set seconds [lindex [regexp -all -inline -line {^cpu_s = ([0-9.]+)$} $text] end]
-    if {$seconds eq ""} {
-        # a run that stopped before its CPU line still cost CPU: say so
-        puts [format "%-60s no CPU figure" $run]
-        incr missing
-        continue
+foreach folder $folders {
+    set logs [lsort [logs_below $folder]]
+    if {![llength $logs]} {
+        puts stderr "cpu_report: no simulation below $folder"
+        exit 1
     }
-    puts [format "%-60s %9.1f" $run $seconds]
-    set total [expr {$total + $seconds}]
+    foreach log $logs {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set run [file join [file tail $folder] [file dirname [string range $log [string length $folder/] end]]]
+        set seconds [lindex [regexp -all -inline -line {^cpu_s = ([0-9.]+)$} $text] end]
+        if {$seconds eq ""} {
+            # a run that stopped before its CPU line still cost CPU: say so
+            puts [format "%-60s no CPU figure" $run]
+            incr missing
+            continue
+        }
+        puts [format "%-60s %9.1f" $run $seconds]
+        set total [expr {$total + $seconds}]
+    }
 }
 puts [format "cpu_s_total = %.1f" $total]
 puts [format "cpu_s_budget = %d" $budget]

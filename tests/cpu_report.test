@@ -18,8 +18,8 @@ proc folder {name logs} {
     return $base
 }
 
-proc report {base args} {
-    set status [catch {exec tclsh [file join $::root scripts cpu_report.tcl] {*}$args $base 2>@1} output]
+proc report {args} {
+    set status [catch {exec tclsh [file join $::root scripts cpu_report.tcl] {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -31,7 +31,7 @@ test sum_of_runs {two runs at two depths add up} -body {
 
 test over_budget {a sum over the budget fails} -body {
     set base [folder over {spec/convert/tt "cpu_s = 900"}]
-    lindex [report $base -budget 800] 0
+    lindex [report -budget 800 $base] 0
 } -result 1
 
 test missing_figure {a run without its CPU line fails} -body {
@@ -53,6 +53,23 @@ test tool_log {a log without a deck beside it is no simulation} -body {
     lassign [report $base] status output
     list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
 } -result {0 {{cpu_s_total = 11.0}}}
+
+test two_folders {the runs of two configurations add up} -body {
+    set first [folder first {spec/convert/tt "cpu_s = 900.5"}]
+    set second [folder second {spec/cint_value/ss "cpu_s = 0.5"}]
+    lassign [report $first $second] status output
+    list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
+} -result {0 {{cpu_s_total = 901.0}}}
+
+test one_folder_empty {a second folder with no runs fails} -body {
+    set first [folder full {spec/convert/tt "cpu_s = 9"}]
+    file mkdir [file join $work hollow]
+    lindex [report $first [file join $work hollow]] 0
+} -result 1
+
+test no_folder {no folder at all fails} -body {
+    lindex [report] 0
+} -result 1
 
 test no_runs {a folder with no runs fails} -body {
     file mkdir [file join $work empty]
