@@ -1,7 +1,8 @@
 # convergence of the whole circuit on the cases that stopped, 21 load variants a case
 
 JOBS ?= 4
-CONVERGENCE_CASES ?= cap50 convert res8
+# power is its own bench, the one run at 2 ns with trtol at 7
+CONVERGENCE_CASES ?= cap50 convert res8 power
 
 .PHONY: convergence
 
