@@ -12,7 +12,7 @@ CORNER ?= tt_1p20V_27C
 .PHONY: all build netlists demo test tcl-test signoff
 all: demo
 
-build: netlists cosim
+build: netlists cosim layout
 
 # leaf netlists
 netlists: $(NETLISTS)

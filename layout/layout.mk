@@ -1,0 +1,29 @@
+# drawn core leaves
+
+LAYOUT_LEAVES := rcdc_rztc rcdc_cint rcdc_cboost rcdc_mux6 rcdc_drive_pair
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_LEAVES)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_GDS)
+
+# Magic draws all five in one run. It reports a Tcl error in the log and
+# still exits with 0, so the log is searched, and every GDS must be new.
+$(LAYOUT_GDS) &: layout/rcdc_leaves.tcl layout/resistor_markers.py
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rcdc_leaves.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -i error build/layout/magic.log; then exit 1; fi
+	@for gds in $(LAYOUT_GDS); do \
+	  test -s $$gds || { echo "layout: $$gds not written"; exit 1; }; \
+	done
+	$(PYTHON_EXE) layout/resistor_markers.py $(LAYOUT_GDS)
+
+# the committed picture of the leaves
+layout-png: doc/figures/leaves.png
+
+doc/figures/leaves.png: $(LAYOUT_GDS) layout/render_png.py
+	@mkdir -p doc/figures
+	$(PYTHON_EXE) layout/render_png.py $@ $(LAYOUT_GDS)
+	@size=$$(stat -c %s $@); test $$size -lt 200000 || { echo "layout-png: $@ is $$size bytes"; exit 1; }
