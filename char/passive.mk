@@ -22,3 +22,14 @@ char-cap_points: build
 	@rm -rf $(CAP_POINTS)_five; mkdir -p $(CAP_POINTS)_five
 	@cp $(addprefix $(CAP_POINTS)/wave_,$(addsuffix .txt,5 10 15 30 50)) $(CAP_POINTS)_five/
 	@echo "== five points"; tclsh scripts/periods.tcl linearity -skip 1 -periods 1 $(CAP_POINTS)_five
+
+# the upper stack's effect at ff: res_linearity with and without the clamps,
+# run once outside CI, about 380 CPU s a run
+CLAMP_EFFECT := build/char/clamp_effect/ff_1p32V_125C
+.PHONY: char-clamp_effect
+char-clamp_effect: netlists
+	@mkdir -p $(CLAMP_EFFECT)
+	tclsh scripts/run_deck.tcl benches/res_linearity.sp ff_1p32V_125C $(CLAMP_EFFECT)/clamp > $(CLAMP_EFFECT)/clamp.log
+	tclsh scripts/run_deck.tcl char/clamp_effect.sp ff_1p32V_125C $(CLAMP_EFFECT)/none > $(CLAMP_EFFECT)/none.log
+	@echo "== with the clamp"; tclsh scripts/periods.tcl linearity -skip 3 -periods 1 $(CLAMP_EFFECT)/clamp
+	@echo "== without"; tclsh scripts/periods.tcl linearity -skip 3 -periods 1 $(CLAMP_EFFECT)/none
