@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l97 lab=pd_a}
 C {lab_pin.sym} -20 600 0 0 {name=l98 lab=pd_qn}
 C {lab_pin.sym} 20 630 0 1 {name=l99 lab=avss}
 C {lab_pin.sym} 20 600 0 1 {name=l100 lab=avss}
-T {pd into six NOR inputs and the bias switch} 40 640 0 0 0.2 0.2 {}
+T {pd into six NOR inputs} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPDBP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 1 {name=l101 lab=pd_a}
 C {lab_pin.sym} 380 600 0 0 {name=l102 lab=pd_qn}
@@ -588,28 +588,6 @@ C {lab_pin.sym} 1180 2800 0 0 {name=l452 lab=pd_n}
 C {lab_pin.sym} 1220 2830 0 1 {name=l453 lab=avss}
 C {lab_pin.sym} 1220 2800 0 1 {name=l454 lab=avss}
 T {divider switch at the bottom, driven at DVDD with no shifter delay} 1240 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2800 0 0 {name=MBSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2830 0 1 {name=l455 lab=nbias_top}
-C {lab_pin.sym} 1580 2800 0 0 {name=l456 lab=pd_a}
-C {lab_pin.sym} 1620 2770 0 1 {name=l457 lab=avdd}
-C {lab_pin.sym} 1620 2800 0 1 {name=l458 lab=avdd}
-T {bias switch, off in sleep} 1640 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2800 0 0 {name=RB w=0.5e-6 l=600e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 2770 0 1 {name=l459 lab=nbias_top}
-C {lab_pin.sym} 2000 2830 0 1 {name=l460 lab=nbias}
-T {about 2.5 uA into the diode} 2040 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2800 0 0 {name=MBD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 2770 0 1 {name=l461 lab=nbias}
-C {lab_pin.sym} 2380 2800 0 0 {name=l462 lab=nbias}
-C {lab_pin.sym} 2420 2830 0 1 {name=l463 lab=avss}
-C {lab_pin.sym} 2420 2800 0 1 {name=l464 lab=avss}
-T {bias diode, mirrored by the sense cells} 2440 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2800 0 0 {name=MBPD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 2770 0 1 {name=l465 lab=nbias}
-C {lab_pin.sym} 2780 2800 0 0 {name=l466 lab=pd}
-C {lab_pin.sym} 2820 2830 0 1 {name=l467 lab=avss}
-C {lab_pin.sym} 2820 2800 0 1 {name=l468 lab=avss}
-T {holds nbias at 0 V in sleep} 2840 2840 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=pd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=sel2}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=sel1}
@@ -627,7 +605,6 @@ C {iopin.sym} -400 -340 0 0 {name=p14 lab=pick3}
 C {iopin.sym} -400 -320 0 0 {name=p15 lab=pick4}
 C {iopin.sym} -400 -300 0 0 {name=p16 lab=pick5}
 C {iopin.sym} -400 -280 0 0 {name=p17 lab=vref}
-C {iopin.sym} -400 -260 0 0 {name=p18 lab=nbias}
 C {iopin.sym} -400 -240 0 0 {name=p19 lab=avdd}
 C {iopin.sym} -400 -220 0 0 {name=p20 lab=dvdd}
 C {iopin.sym} -400 -200 0 0 {name=p21 lab=avss}

@@ -33,7 +33,11 @@ rsel1 sel1_source sel1 1k
 rsel2 sel2_source sel2 1k
 
 xgate pd sel2 sel1 sel0 en0 en1 en2 en3 en4 en5 pick0 pick1 pick2 pick3 pick4 pick5
-+ vref nbias avdd dvdd 0 rcdc_gate
++ vref avdd dvdd 0 rcdc_gate
+
+* the comparators' bias, released with the gate
+xbias pd nbias avdd_load 0 rcdc_bias
+cwire_nbias nbias 0 100f
 
 * wire
 cwire_vref vref 0 100f

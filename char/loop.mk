@@ -2,7 +2,7 @@
 
 LOOP_CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_125C
 LOOP_CROSSINGS := ff_1p08V_125C ss_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C
-LOOP_DECKS := sense_residual mux6 drive_pair
+LOOP_DECKS := sense_residual bias_startup mux6 drive_pair
 
 .PHONY: loop-char loop-crossings $(addprefix char-,$(LOOP_DECKS))
 loop-char: $(addprefix char-,$(LOOP_DECKS))

@@ -5,7 +5,13 @@ sense comparator residual against ideal exponentials
 .param vhigh={(ratio+acouple)*vdd} vgap={(1-ratio+acouple)*vdd}
 .param kfall={ln((ratio+acouple)/ratio)} krise={ln((1-ratio+acouple)/(1-ratio))}
 
-* bias and reference, as from the gate cell
+* Ten self-biased copies need more than ngspice's default 100 iterations for
+* their operating point at ss, -40 C, and would otherwise fall back to a
+* transient one.
+.options itl1=500
+
+* reference as from the gate cell; each copy has its own bias cell, because
+* in the core only one comparator loads nbias
 vsupply supply 0 {vdd}
 vreference reference_ideal 0 {ratio*vdd}
 
@@ -19,8 +25,8 @@ vfall1 ideal_fall1 0 {fall1}
 vrise1 ideal_rise1 0 {rise1}
 rref1 reference_ideal vref1 5k
 cref1 vref1 0 0.2p
-rbias1 supply nbias1 344k
-xdiode1 nbias1 nbias1 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias1 0 nbias1 supply 0 rcdc_bias
+cwire_nbias1 nbias1 0 100f
 xsense1 node1 vref1 nbias1 avdd1 cmp1 avdd1 0 rcdc_sense
 cload1 cmp1 0 10f
 
@@ -34,8 +40,8 @@ vfall2 ideal_fall2 0 {fall2}
 vrise2 ideal_rise2 0 {rise2}
 rref2 reference_ideal vref2 5k
 cref2 vref2 0 0.2p
-rbias2 supply nbias2 344k
-xdiode2 nbias2 nbias2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias2 0 nbias2 supply 0 rcdc_bias
+cwire_nbias2 nbias2 0 100f
 xsense2 node2 vref2 nbias2 avdd2 cmp2 avdd2 0 rcdc_sense
 cload2 cmp2 0 10f
 
@@ -49,8 +55,8 @@ vfall3 ideal_fall3 0 {fall3}
 vrise3 ideal_rise3 0 {rise3}
 rref3 reference_ideal vref3 5k
 cref3 vref3 0 0.2p
-rbias3 supply nbias3 344k
-xdiode3 nbias3 nbias3 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias3 0 nbias3 supply 0 rcdc_bias
+cwire_nbias3 nbias3 0 100f
 xsense3 node3 vref3 nbias3 avdd3 cmp3 avdd3 0 rcdc_sense
 cload3 cmp3 0 10f
 
@@ -64,8 +70,8 @@ vfall4 ideal_fall4 0 {fall4}
 vrise4 ideal_rise4 0 {rise4}
 rref4 reference_ideal vref4 5k
 cref4 vref4 0 0.2p
-rbias4 supply nbias4 344k
-xdiode4 nbias4 nbias4 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias4 0 nbias4 supply 0 rcdc_bias
+cwire_nbias4 nbias4 0 100f
 xsense4 node4 vref4 nbias4 avdd4 cmp4 avdd4 0 rcdc_sense
 cload4 cmp4 0 10f
 
@@ -79,8 +85,8 @@ vfall5 ideal_fall5 0 {fall5}
 vrise5 ideal_rise5 0 {rise5}
 rref5 reference_ideal vref5 5k
 cref5 vref5 0 0.2p
-rbias5 supply nbias5 344k
-xdiode5 nbias5 nbias5 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias5 0 nbias5 supply 0 rcdc_bias
+cwire_nbias5 nbias5 0 100f
 xsense5 node5 vref5 nbias5 avdd5 cmp5 avdd5 0 rcdc_sense
 cload5 cmp5 0 10f
 
@@ -94,8 +100,8 @@ vfall6 ideal_fall6 0 {fall6}
 vrise6 ideal_rise6 0 {rise6}
 rref6 reference_ideal vref6 5k
 cref6 vref6 0 0.2p
-rbias6 supply nbias6 344k
-xdiode6 nbias6 nbias6 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias6 0 nbias6 supply 0 rcdc_bias
+cwire_nbias6 nbias6 0 100f
 xsense6 node6 vref6 nbias6 avdd6 cmp6 avdd6 0 rcdc_sense
 cload6 cmp6 0 10f
 
@@ -109,8 +115,8 @@ vfall7 ideal_fall7 0 {fall7}
 vrise7 ideal_rise7 0 {rise7}
 rref7 reference_ideal vref7 5k
 cref7 vref7 0 0.2p
-rbias7 supply nbias7 344k
-xdiode7 nbias7 nbias7 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias7 0 nbias7 supply 0 rcdc_bias
+cwire_nbias7 nbias7 0 100f
 xsense7 node7 vref7 nbias7 avdd7 cmp7 avdd7 0 rcdc_sense
 cload7 cmp7 0 10f
 
@@ -124,24 +130,32 @@ vfall8 ideal_fall8 0 {fall8}
 vrise8 ideal_rise8 0 {rise8}
 rref8 reference_ideal vref8 5k
 cref8 vref8 0 0.2p
-rbias8 supply nbias8 344k
-xdiode8 nbias8 nbias8 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbias8 0 nbias8 supply 0 rcdc_bias
+cwire_nbias8 nbias8 0 100f
 xsense8 node8 vref8 nbias8 avdd8 cmp8 avdd8 0 rcdc_sense
 cload8 cmp8 0 10f
 
-* disabled while another branch runs
+* disabled while another branch runs; the dc sweep first enables it for the
+* gain and the tail headroom at the trip point
 vavdd9 avdd9 0 {vdd}
 ven9 en9 0 0
+vnode9 node9 0 0
 rref9 reference_ideal vref9 5k
-rbias9 supply nbias9 344k
-xdiode9 nbias9 nbias9 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xsense9 0 vref9 nbias9 en9 cmp9 avdd9 0 rcdc_sense
+xbias9 0 nbias9 supply 0 rcdc_bias
+cwire_nbias9 nbias9 0 100f
+xsense9 node9 vref9 nbias9 en9 cmp9 avdd9 0 rcdc_sense
 cload9 cmp9 0 10f
 
 * power-down, bias and reference off
 vavdd10 avdd10 0 {vdd}
-xsense10 0 0 0 0 cmp10 avdd10 0 rcdc_sense
+xbias10 supply nbias10 supply 0 rcdc_bias
+xsense10 0 0 nbias10 0 cmp10 avdd10 0 rcdc_sense
 cload10 cmp10 0 10f
+
+* copy of the first tail at the trip point's bias, for its saturation voltage
+vreplica_gate replica_gate 0 dc 0.5
+vreplica_drain replica_drain 0 dc 0.2
+xreplica replica_drain replica_gate 0 0 sg13_hv_nmos w=40u l=2u ng=5 m=1
 
 .control
 set num_threads=1
@@ -155,6 +169,39 @@ save i(vavdd6) v(ideal_fall6) v(ideal_rise6)
 save i(vavdd7) v(ideal_fall7) v(ideal_rise7)
 save i(vavdd8) v(ideal_fall8) v(ideal_rise8)
 save i(vavdd9) i(vavdd10)
+
+* two-stage gain at the trip point, and the first tail's margin there
+save v(xsense9.middlep) v(xsense9.middlen) v(xsense9.source1) v(nbias9)
+save @n.xreplica.nsg13_hv_nmos[vdss]
+set gain_found = -1
+set margin_found = -1
+op
+let sweep_low = 0.8*v(supply) - 0.02
+let sweep_high = 0.8*v(supply) + 0.02
+let enable = v(supply)
+alter ven9 dc = $&enable
+dc vnode9 $&sweep_high $&sweep_low -0.25m
+let difference = v(xsense9.middlep) - v(xsense9.middlen)
+let slope = deriv(difference)
+let gain = -1
+meas dc gain find slope when difference=0
+let source1_trip = -1
+meas dc source1_trip find v(xsense9.source1) when difference=0
+let nbias_trip = -1
+meas dc nbias_trip find v(nbias9) when difference=0
+set gain_found = "$&gain"
+set source1_found = "$&source1_trip"
+set nbias_found = "$&nbias_trip"
+alter vreplica_gate dc = $nbias_found
+alter vreplica_drain dc = $source1_found
+op
+let tail_margin_v = $source1_found - @n.xreplica.nsg13_hv_nmos[vdss]
+if ($source1_found > 0) and ($nbias_found > 0)
+  set margin_found = "$&tail_margin_v"
+end
+alter ven9 dc = 0
+alter vnode9 dc = 0
+
 tran 0.1n 2.1u 0 0.1n
 
 * comparator delay of each half
@@ -341,6 +388,13 @@ echo "idisable_na = $&idisable_na"
 echo "isleep_na = $&isleep_na"
 echo "cmp_disabled_min = $&cmp_disabled_min"
 echo "cmp_sleep_min = $&cmp_sleep_min"
+let gain = $gain_found
+let tail_margin_v = $margin_found
+if (gain < 0) or (tail_margin_v = -1)
+  let missing = missing + 1
+end
+echo "gain = $&gain"
+echo "tail_margin_v = $&tail_margin_v"
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 echo "missing = $&missing"
 if missing > 0

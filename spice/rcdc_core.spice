@@ -5,7 +5,10 @@
 .subckt rcdc_core avdd avss dvdd pd sel2 sel1 sel0 cmp
 + cdrv0 csns0 cdrv1 csns1 cdrv2 csns2 rdrv0 rsns0 rdrv1 rsns1 rdrv2 rsns2
 xgate pd sel2 sel1 sel0 en0 en1 en2 en3 en4 en5 pick0 pick1 pick2 pick3 pick4 pick5
-+ vref nbias avdd dvdd avss rcdc_gate
++ vref avdd dvdd avss rcdc_gate
+
+* comparator bias, off in power-down and started at each release
+xbias pd nbias avdd avss rcdc_bias
 
 * branches in pin order
 xbranch0 cdrv0 csns0 en0 cmp vref nbias cmp0 avdd avss rcdc_branch_cap
