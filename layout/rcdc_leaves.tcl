@@ -4,15 +4,11 @@
 
 set out build/layout
 file mkdir $out
-# off while a MOS leaf is planned
-set drawing 1
 units microns
 snap internal
 
 # rectangle in microns
 proc rect {layer x1 y1 x2 y2} {
-    global drawing
-    if {!$drawing} return
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -28,8 +24,6 @@ proc pin {name index layer x1 y1 x2 y2} {
 
 # kit device, its origin at x y
 proc place {name device x y args} {
-    global drawing
-    if {!$drawing} return
     set cell [magic::gencell_makecell sg13g2::$device {*}$args doports 0]
     box values 0 0 0 0
     set use [getcell $cell child 0 0 parent ${x}um ${y}um]
@@ -175,53 +169,21 @@ finish rcdc_rztc
 # rows to keep the lanes short.
 #----------------------------------------------------------------
 
-# Each MOS leaf is laid out twice: the first pass only records the x
-# span of every net's lanes, so that nets whose spans do not overlap can
-# share a track; the second pass draws.
-proc mos_leaf {cell n_width p_width pitch body ports} {
-    global leaf track drawing
+# Each MOS leaf names its nets' Metal4 tracks, counted up from the nmos
+# row. Nets whose lanes do not overlap in x share a track.
+proc mos_leaf {cell n_width p_width pitch tracks body ports} {
+    global leaf track
     array unset track
     array unset leaf
-    set drawing 0
-    set leaf(pitch) $pitch
-    mos_rows 0 $n_width $p_width
-    uplevel #0 $body
-
-    # left-edge packing of the spans onto tracks
-    set spans {}
-    foreach key [array names track *,left] {
-        set net [lindex [split $key ,] 0]
-        set middle [expr {($track($net,left) + $track($net,right)) / 2.0}]
-        lappend spans [list $net [expr {min($track($net,left), $middle - 0.4)}] \
-            [expr {max($track($net,right), $middle + 0.4)}]]
+    set count 0
+    dict for {net slot} $tracks {
+        set count [expr {max($count, $slot + 1)}]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
-        set slot -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.4 < $left} {
-                set slot $i
-                break
-            }
-        }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $slot $right
-        }
-        set slot_of($net) $slot
-    }
-
-    puts "$cell: [llength $ends] tracks"
     load $cell -silent
-    set drawing 1
-    array unset track
     set leaf(pitch) $pitch
-    mos_rows [llength $ends] $n_width $p_width
-    foreach net [array names slot_of] {
-        set track($net) [expr {$leaf(middle) + ($slot_of($net) - ([llength $ends] - 1) / 2.0) * $pitch}]
+    mos_rows $count $n_width $p_width
+    dict for {net slot} $tracks {
+        set track($net) [expr {$leaf(middle) + ($slot - ($count - 1) / 2.0) * $pitch}]
     }
     uplevel #0 $body
     mos_finish $cell $ports
@@ -244,14 +206,13 @@ proc mos_rows {ntracks n_width p_width} {
 
 # Metal3 lane to the net's track
 proc lane {net x y} {
-    global track drawing
+    global track
     if {![info exists track($net,left)]} {
         set track($net,left) 1e9
         set track($net,right) -1e9
     }
     set track($net,left) [expr {min($track($net,left), $x - 0.15)}]
     set track($net,right) [expr {max($track($net,right), $x + 0.15)}]
-    if {!$drawing} return
     set yt $track($net)
     set low [expr {min($y, $yt)}]
     set high [expr {max($y, $yt)}]
@@ -422,6 +383,12 @@ proc mos_finish {cell ports} {
 
 # a last argument of 0.4 keeps thick oxide clear of its neighbours
 mos_leaf rcdc_drive_pair 4.0 12.0 0.5 {
+    cmp_n 0 d 0 enable_n 0 gate_e 0 stack_d 0
+    e 1 en 1
+    header 2
+    cmp 3 stack_e 3
+    gate_d 4
+} {
     mos M1 sg13_lv_pmos p 1 0.13 1 enable_n en avdd
     mos M2 sg13_hv_nmos n 0.5 0.45 1 enable_n en avss 0.4
     mos M3 sg13_hv_pmos p 240 0.4 20 header enable_n avdd 0.4
@@ -472,6 +439,12 @@ proc mux_group_input {group k} {
     }
 }
 mos_leaf rcdc_mux6 1.5 3.0 0.5 {
+    cmp 0 gated3 0 group0 0 group1 0 low0 0 low1 0
+    chain0a 1 chain0b 1 chain1b 1 cmp0 1 gated0 1 low2 1 low3 1 low4 1 low5 1 pullup 1
+    cmp1 2 cmp3 2 cmp5 2 gated1 2 gated2 2 gated4 2 gated5 2 pick0 2 pick3 2
+    chain1a 3 cmp2 3 cmp4 3 pick1 3 pick2 3 pick4 3 pick5 3 series0 3 series3 3
+    series1 4 series2 4 series4 4 series5 4
+} {
     mux_branch 0
     mux_branch 1
     foreach k {0 1 2} {mux_group_input 0 $k}
