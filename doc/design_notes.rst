@@ -28,9 +28,44 @@ node-side junction of the upper stack), six junctions above 0.22 V, and 28 fF
 on the node. The upper stack's wells leak to the substrate through their
 pnps, and that current is fed from the node through the junctions nearest
 it. The lower stack's node-side well is forward biased to the substrate by
-0.25 V at the bottom of the swing. Fix, not yet simulated: an n+ diode in an
-isolated p-well as the node-side element, so that nothing on the node touches
-the substrate. Both budgets stay unmet and are listed in the pending file.
+0.25 V at the bottom of the swing.
+
+The lower stack is now three n+/p-well junctions. The node's n+ and the next
+one each sit in an isolated p-well whose deep n-well is on AVDD, and the
+AVSS end is n+ in the substrate, so no n-well is left in the stack and
+nothing on the node touches the substrate. The kit's isolbox could not
+simulate it: with its p-well on 1 GOhm (a 4 um box at ff, 125 C) it settled
+at -9.15 V with 9.1 nA into the supply, and at 4 mV once its three leakage
+diodes of emission coefficient 30 to 100 were taken out. The isolated wells
+are therefore stand-ins inside the leaf's netlist: the kit's dantenna cards
+for n+/p-well, the isolbox's cards for p-well to deep n-well and deep n-well
+to substrate, and a vertical npn whose beta is pnpMPA's 1.10 times 2.5 for
+the ratio of electron to hole diffusivity, 2.75 at typical and about 6.8 at
+ff, 125 C. The dantenna card's soft breakdown steps its reverse current by
+four decades at -3nVt (15 fA to 0.4 nA at 125 C), which stopped the clamp's
+DC sweeps or hung them with rshunt at 1 TOhm, so the stand-ins leave out
+every breakdown term, far beyond the cell's 2.7 V.
+
+The upper stack keeps its five pnpMPA, now at the kit's smallest emitter of
+0.3 um by 0.68 um, where 1 um square gave 23.5 nA at the top of the swing
+and 18.8 fF. At ff_1p32V_125C (``make char-clamp``) the lower stack's largest
+forward junction is 0.138 V, its node current 3.4 pA, the whole clamp puts
+1.19 fF on the node, and the node current at the top of the swing is
+0.98 nA, nearly all from the upper stack, whose node-side junction is 0.41 V
+forward. Each lower well balances to 2e-4 of its junction currents at both
+ends. At ten times the beta the lower stack still holds (0.203 V and
+0.19 nA), and at a hundred times it fails (0.283 V and 18.4 nA). At tt and ss
+the wells carry femtoamperes, below any gmin that converges, so their
+balance reads about 1 and the lower junction voltages there (0.26 V and
+0.43 V) follow gmin. That case stays in the pending list.
+
+The upper stack is budgeted by its effect. res_linearity at ff_1p32V_125C
+with and without the clamps (the two decks of ``make char-clamp_effect``, the same leaf
+netlists) gave 1672.759 ns against 1673.733 ns at 64 kOhm, a shift of
+-0.058% against 0.1%, and a residual of 0.15303% against 0.15222%, +0.0008
+points against 0.02. The shift is larger than the DC leakage explains,
+probably the upper wells' collector capacitance charging through the forward
+junctions after release, which was not checked.
 
 Timing resistor curvature
 -------------------------
@@ -52,8 +87,47 @@ falls. A second resistive lv gain stage ahead of it brought the share to
 moved ss to 0.110%, because the slower pole adds delay that depends on the
 curvature of the exponential. Smaller devices in the second and third stages
 (1 um by 0.3 um) and a 120 kOhm preamp load give 0.056% at ss and 0.044% at
-typical (``make char-sense_residual``). At ff_1p32V_125C the share is 0.190%,
-with delays that bend the same way in both halves. The cause is not found yet.
+typical (``make char-sense_residual``). At ff_1p32V_125C the share was 0.190%,
+and 0.281% at ff_1p08V_125C.
+
+The cause was the gain. With rhigh loads and a tail from an rppd, the
+two-stage gain fell from 38.6 at ss_1p08V_m40C to 7.0 at ff_1p08V_125C,
+because the loads lose 20% hot and gm/I in weak inversion falls 1.71 times a
+stage from -40 to 125 C. A tail that merely tracked rhigh would flatten I·R,
+not the gain. The bias is now a constant-gm cell, rcdc_bias, whose source
+resistor is the same rhigh as the loads. It holds gm of its reference device
+times that resistor near 0.85 over temperature and process, so each stage's
+gain is a ratio of rhigh lengths. It has its own power-down from pd and a
+start-up circuit. Each comparator's tails now share one gate, passed from
+nbias and pulled to AVSS when the branch is disabled, in place of an enable
+switch under each tail, and the first tail is an hv 40 um by 2 um device,
+since its drain follows the node up to about 1.8 V. The two-stage gain is now
+25 to 32, and the share of the residual 0.067 to 0.090%, at the three corners
+and both supply and temperature crossings (``signoff run
+signoff/rcdc_sense.toml`` and ``scripts/run_deck.tcl`` at the crossings). The
+first tail's drain-source margin at ss_1p08V_m40C is 0.069 V, and 0.066 to
+0.074 V in six mismatch samples.
+
+- With ten self-biased copies at ss_1p08V_m40C the bench's operating point
+  needed more than 100 iterations and fell back to ngspice's transient one.
+  ``.options itl1=500`` in the deck fixed the nominal runs, and the gain
+  sweep now starts from the high side, because its first point failed when
+  it started below the trip. The mismatch samples still fall back (6 to 15
+  warnings each), though each run completes with nbias at its normal value.
+- One bias shared by the bench's copies raised the residual at ss cold from
+  0.07% to 0.151%, because each copy's tail kicks nbias. The core loads nbias
+  with one comparator at a time, so the bench gives each copy its own bias.
+  That costs about 100 CPU seconds a corner against 58 before.
+- A first start-up pull-down of lv 2 um by 0.5 um shut the start-up off too
+  early, and the bias failed to reach its current in two cases at ss cold. An
+  hv 8 um by 0.45 um one was too weak, and left the start node at 0.32 V at
+  ss_1p32V_m40C with the start-up still injecting. The pull-down now matches
+  the diode (hv 16 um by 2 um). ``make char-bias_startup`` gives no failure
+  at five corners, with the bias within 5% of its current 174 to 389 ns after
+  release, and reports 6 failures with the start-up device deleted.
+- The mismatch samples' residual reads 0.89 to 2.17%, because each resistance
+  point of the bench is a separate copy with its own offset. The locked row
+  is judged without samples.
 
 Sleep leakage of the loop cells
 -------------------------------
@@ -75,9 +149,14 @@ rhigh's -2300 ppm/K, and settled in 67 ns at ss. rppd units of 17.4 kOhm draw
 (``make char-gate``). In sleep each pair's shared source rests near
 AVDD less a threshold and is pulled down by a tail current that waits on
 nbias, whose 1.2 pF of mirror gates settle in 110 to 145 ns. That kicks vref
-by about 2 mV for 100 ns. The 20 ns budget is not met yet and stands in the
-pending list. The wakeup row judges what this does to the first counted
-period.
+by about 2 mV for 100 ns. With the constant-gm bias and the tails switched
+at their gates, vref settles in 129, 162 and 74 ns at tt, ss and ff
+(``make char-gate``), slower than the 25 to 61 ns before, and the cause was
+not traced in this change. The 20 ns budget is not met and stands in the
+pending list with that figure. The counter counts whole periods from its
+second edge, so the first counted period starts at least a period after
+release, near 300 ns at 8.2 kOhm, when vref has settled. The wakeup row, whose
+releases include 8.2 kOhm, judges what the slow settling costs.
 
 Output buffer rising edge
 -------------------------
@@ -410,3 +489,123 @@ Each change was judged on the same waveforms where it could be.
 - The sequence's later conversions use the counter's short window of 500
   cycles. A 2 ns maximum step stopped its 50 pF conversion at 5.9 us at
   typical, so the sequence runs at 1 ns.
+
+Drawing the core leaves
+-----------------------
+
+Five leaves are drawn by ``layout/rcdc_leaves.tcl`` in Magic's batch mode
+(``make layout``). These faults were met on the way, each with its fix.
+
+- Magic writes the kit's rppd and rhigh without the EXTBlock layer, and rhigh
+  without nSD, so an extraction read the rhigh as rppd. After Magic writes
+  the GDS, ``layout/resistor_markers.py`` copies each resistor cell's pSD to
+  EXTBlock, and to nSD for rhigh. The rhigh sits 1 um clear of the rppd bars
+  so that its nSD stays off them.
+- Below 0.4 um of width (the 0.3 um nmos of the drive pair) the generator's
+  lone gate contact lands 0.16 um from the diffusion contact's Metal1, which
+  breaks M1.b and V1.b. That device gets its own poly contact 0.42 um out, and
+  every gate's via stack sits 0.45 um beyond its contact.
+- Magic's cap_cmim generator stops at 30 um, below the kit's 75 um, so the
+  script passes its own limits for the 57.68 um units.
+- Magic in batch mode exits with 0 after a Tcl error, so the make target
+  searches its log and checks that every GDS was written.
+- The first mux, one column a device with 35 tracks, gave a mux_delay of
+  1.43 ns at ss_1p08V_m40C against 1 ns. Tracks in the gap between the rows,
+  shared columns for complementary pairs and each NAND3 kept whole gave
+  0.966 ns. The same deck with the wiring capacitors removed gave 0.738 ns, so
+  the wiring costs about 0.23 ns, and the output NOR into the six drive pairs
+  about 0.49 ns of the total. The bench picks branch 2. Picking each branch
+  in turn at ss gave 0.92 to 0.966 ns, with branch 2 the worst.
+
+With the five leaves extracted, the whole circuit at typical gave 74.52 uA
+of power against 74.4 uA from the schematic, and a capacitive linearity of
+0.152% against 0.149%, at 9% and 11% more CPU (``signoff sim`` of power and
+cap_linearity on commit d55b456 with the five layout keys).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench ran once at the crossings (``make crossings``):
+supply against temperature (ss_1p32V_m40C and ff_1p08V_125C), and passives
+against transistors at 1.2 V and 27 C (res and cap wcs with ff MOS, res and
+cap bcs with ss MOS). Every run completed, on the schematics of commit
+93d4c56.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_1p32V_m40C
+     - ff_1p08V_125C
+     - ff MOS, wcs passives
+     - ss MOS, bcs passives
+   * - sense_residual, residual (gain)
+     - 0.088% (31.9)
+     - 0.088% (25.1)
+     - 0.116% (29.0)
+     - 0.079% (28.2)
+   * - sense tail margin
+     - 0.227 V
+     - 0.145 V
+     - 0.264 V
+     - 0.120 V
+   * - mux6 delay
+     - 0.555 ns
+     - 0.660 ns
+     - 0.521 ns
+     - 0.703 ns
+   * - drive_pair D rise
+     - 3.43 ns
+     - 3.55 ns
+     - 2.89 ns
+     - 4.45 ns
+   * - rztc larger half-range drift
+     - 60.8 ppm/C
+     - 64.8 ppm/C
+     - 60.8 ppm/C
+     - 64.8 ppm/C
+   * - cint, cboost
+     - 10.99, 5.50 pF
+     - 9.00, 4.50 pF
+     - 11.00, 5.50 pF
+     - 9.00, 4.50 pF
+   * - gate vref settling
+     - 50.8 ns
+     - 28.9 ns
+     - 41.2 ns
+     - 41.6 ns
+   * - clamp, largest lower junction
+     - 0.450 V
+     - 0.133 V
+     - 0.262 V
+     - 0.262 V
+
+The drive pair, mux, gate and output buffer ran before the bias moved out of
+the gate, so their vref figures are the old ones. The timing resistor's
+drift follows its resistor corner alone, and its row holds at typical only
+(design review, M4). The clamp's cold and 27 C figures follow gmin, as at
+typical and ss, and only ff_1p08V_125C balances its wells. The output
+buffer's edges stayed under 0.6 ns at every crossing. No block stopped
+working, and no locked row missed, so no new case joins the pending list.
+
+CPU and convergence after the comparator and clamp change
+---------------------------------------------------------
+
+The CI run on a clean clone of commit 93d4c56 (the constant-gm comparator,
+the isolated clamp and five extracted leaves) failed on the CPU budget. The
+sign-off's simulations took 15,226 CPU seconds against 12,000, where the
+CI run of d47b015 took 8,866. Per bench, against that run: convert 4,829
+(2,919), cap_linearity with its samples 2,964 (1,786), res_linearity 2,509
+(1,347), sequence 2,364 (1,427), wakeup 1,134 (730), crosstalk 466, gain_drift
+448, the sense leaf's configuration 327, power 90. Every row was met at
+every corner it names, with sleep at 0.545 uA and power at 73.8 uA. That run
+shared the machine with the convergence target (twelve processes on eight
+cores), and how much of the rise is contention rather than the larger
+circuit was not measured.
+
+``make convergence`` on the same schematics, four cases in 21 variants
+each, stopped 1 of 84 (14,909 CPU seconds). The 50 pF point at
+ss_1p08V_m40C, k = +5, stopped at 23.37 us with 'timestep too small' at the
+new clamp's stand-in n+/p-well junction of the inner well. convert, the
+8.2 kOhm point and power stopped none. The cause is not traced yet. Both
+failures are open.

@@ -227,24 +227,28 @@ perturbed runs of one failing case.
      - The comparator's two-stage gain falls from 38.6 at ss, -40 C to 7.0 at
        ff_1p08V_125C, so its own residual is 0.281% there against 0.15%.
      - high
-     - Not fixed yet. A bias that holds the gain near 20 or more at every
-       corner and crossing.
-     - the drawn rcdc_sense row ``sense_residual`` (pending, its
-       configuration is not built); ``make char-sense_residual`` at
-       ff_1p32V_125C (outside CI)
+     - A constant-gm bias on the loads' rhigh (rcdc_bias). The two-stage
+       gain is 25 to 32 at the three corners and both crossings.
+     - ``sense_residual`` of ``signoff/rcdc_sense.toml`` on the schematic in
+       CI (0.067 to 0.090%), which the bench's ``gain`` figure beside it
+       explains; the crossings by ``scripts/run_deck.tcl``. The drawn row is
+       pending until the comparator is drawn
    * - L3
      - The clamp touches the substrate, so at ff, 125 C it draws 128 nA and
        one junction sees 0.47 V forward.
      - high
-     - Not fixed yet. Nothing on the node may touch the substrate.
-     - ``make char-clamp`` at ff_1p32V_125C (outside CI); pending as
-       ``budget_clamp_current``
+     - The lower stack is n+/p-well junctions in isolated p-wells, and the
+       upper stack has the kit's smallest emitter.
+     - ``make char-clamp`` at ff_1p32V_125C (outside CI), 0.138 V and 3.4 pA;
+       ``make convergence`` again; pending as ``budget_clamp_current`` for
+       the cold corners
    * - L4
      - The preamp tail has 0.1 V at ss, -40 C and carries 82% of its target.
      - medium
-     - Not fixed yet. A wider tail device, and the enable switch out of the
-       tail stack.
-     - pending as ``tail_headroom`` until the sense bench prints the margin
+     - An hv tail of 40 um by 2 um, and the tails switched at their shared
+       gate.
+     - the sense bench prints ``tail_margin_v``: 0.069 V at ss_1p08V_m40C,
+       0.066 to 0.074 V in six mismatch samples
    * - L5
      - The period script's swapped-edge test could not fail, because its duty
        list repeated over exactly the averaged periods.
@@ -292,31 +296,34 @@ small DC decks of the kit's devices.
        and without it the lower stack keeps an n-well one junction from the
        substrate.
      - high
-     - Not built yet. The lower stack of n+/p-well junctions only, the inner
-       ones in isolated p-wells, simulated with stand-in junctions.
-     - pending as ``budget_clamp_current`` with the clamp run at both ends of
-       the swing
+     - Built. The isolated wells are stand-ins from the kit's dantenna and
+       isolbox cards and an npn of beta 2.75 at typical.
+     - ``make char-clamp``, which prints each well's current balance at both
+       ends of the swing. It balances at ff, and at tt and ss the wells carry
+       femtoamperes below any workable gmin, so that case stays pending as
+       ``budget_clamp_current``
    * - M2
      - No upper well can be fed from anything but the node.
      - medium
-     - Not built yet. The upper stack budgeted by its effect on the period at
-       64 kOhm and on the resistive residual at ff, 125 C.
-     - pending as ``budget_clamp_current``
+     - The upper stack budgeted by its effect. At ff_1p32V_125C it moves the
+       64 kOhm period by -0.058% and the residual by +0.0008 points.
+     - ``make char-clamp_effect`` (outside CI)
    * - M3
      - A tail that tracks rhigh flattens I·R, not gain, because gm/I falls
        1.7 times per stage from -40 to 125 C.
      - high
-     - Not built yet. A constant-gm bias on the loads' rhigh or loads whose
-       gain is a device ratio.
-     - the drawn rcdc_sense row ``sense_residual`` (pending)
+     - A constant-gm bias on the loads' rhigh, with its start-up.
+     - ``sense_residual`` of ``signoff/rcdc_sense.toml``; ``make
+       char-bias_startup`` (outside CI, pending as ``bias_startup`` until a
+       row is locked)
    * - M4
      - rztc_drift at every corner cannot be met, because rhigh moves 25%
        against 10% for rppd.
      - high
      - The locked row holds at typical only, and the datasheet will state the
        corner figures.
-     - the drawn rcdc_rztc row ``rztc_drift`` (pending, its configuration is
-       not built)
+     - ``rztc_drift`` of ``signoff/rcdc_rztc.toml`` on the drawn leaf at
+       typical; the crossings in the design notes
    * - M5
      - The CPU budget could not hold the rows at the first methods.
      - high

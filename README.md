@@ -58,6 +58,30 @@ The linearity figures come from few periods a point, because the simulation
 is deterministic and every edge costs CPU. The design notes give each
 bench's method, what it moved against the longer method, and the CPU table.
 
+## Drawn leaves
+
+![The five drawn leaves: rcdc_rztc, rcdc_cint, rcdc_cboost, rcdc_mux6 and rcdc_drive_pair](doc/figures/leaves.png)
+
+Five leaves of the core are drawn in Magic by one batch script
+(`layout/rcdc_leaves.tcl`), and the whole-circuit rows simulate their
+extracted netlists. Each has its own configuration with one locked row on
+that leaf alone, judged on its extraction at every corner the row names.
+The comparator rcdc_sense is not drawn yet, so its row is met only on its
+schematic and stands in the pending list, as do the other leaves.
+
+| Leaf | Row | Limit | Least to worst over the corners | Kind |
+|---|---|---|---|---|
+| rcdc_sense | sense_residual | at most 0.15% | 0.067 to 0.090% | schematic |
+| rcdc_mux6 | mux_delay | at most 1 ns | 0.570 to 0.966 ns | extracted |
+| rcdc_drive_pair | drive_edge | at most 10 ns | 2.69 to 5.57 ns | extracted |
+| rcdc_rztc | rztc_drift (typical) | at most 50 ppm/C | 43.4 ppm/C | extracted |
+| rcdc_cint | cint_value | 8.5 to 11.5 pF | 9.02 to 11.01 pF | extracted |
+| rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
+
+These figures come from the sign-off in `.ci/run` on a clean clone of
+commit 93d4c56. That CI run failed, because its simulations took 15,226 CPU
+seconds against the budget of 12,000 (see the design notes).
+
 ## Ports of rcdc_top
 
 | Port | Direction | Description |
@@ -95,12 +119,23 @@ CPU budget, and every other figure comes from 100 us windows.
 `make` netlists the leaf cells, builds the counter for ngspice's d_cosim, and
 converts 10 pF on C1 at the typical corner with the whole circuit, printing the
 counter's n_periods and n_clocks against the analog reference.
-`make test` is what CI runs: the build, the script tests, the counter's unit
-bench and the sign-off.
+`make test` is what CI runs: the build (leaf netlists, the counter and the
+drawn leaves), the script tests, the counter's unit bench and the sign-off.
+The sign-off runs `signoff/rcdc.toml` for the whole circuit and then each
+drawn leaf's own configuration (`signoff/rcdc_sense.toml` and the five
+others), and prints the CPU seconds of every simulation with their sum.
+
+Other targets run outside CI, and the design notes record their figures:
+`make layout` and `make layout-png` draw the leaves and their picture,
+`make convergence` scores the whole circuit's convergence over perturbed
+runs, `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges, and `make char-clamp`, `make char-clamp_effect`,
+`make char-bias_startup` and `make char-gate` characterise single blocks.
 
 The project needs these tools on the machine: the IHP SG13G2 kit under
 PDK_ROOT, xschem, ngspice 45 with its d_cosim and Icarus shim, Icarus Verilog,
-Tcl 8.6, and `signoff`, the project's sign-off command. Only a last line of
+Tcl 8.6, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), and
+`signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list.
 
@@ -109,6 +144,7 @@ that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics |
+| layout | the Magic script that draws the core leaves, and its GDS post-step and picture |
 | spice | branch, core and top levels as hand-written SPICE |
 | rtl | the counter and its d_cosim wrapper |
 | benches | the signed-off benches, plain ngspice decks |
@@ -116,4 +152,4 @@ that failed is on the pending list.
 | scripts | Tcl measurement and run scripts |
 | signoff | the sign-off configuration, its locked limits and the pending list |
 | tests | tests of the scripts and the counter |
-| doc | design review and design notes |
+| doc | design review, design notes and figures |
