@@ -75,6 +75,17 @@ xtail5b avdd5 nbias5 0 0 sg13_hv_nmos w=32u l=2u ng=4 m=1
 xtail5c avdd5 nbias5 0 0 sg13_hv_nmos w=32u l=2u ng=4 m=1
 cwire5 nbias5 0 100f
 
+* power-down with pd from a DVDD at the bottom of the supply range and AVDD
+* at the corner's, the widest split, for the leak of the first inverter
+vavdd6 avdd6 0 {vdd}
+vpd6 pd_source6 0 1.08
+rpd6 pd_source6 pd6 1k
+xbias6 pd6 nbias6 avdd6 0 rcdc_bias
+xtail6a avdd6 nbias6 0 0 sg13_hv_nmos w=40u l=2u ng=5 m=1
+xtail6b avdd6 nbias6 0 0 sg13_hv_nmos w=32u l=2u ng=4 m=1
+xtail6c avdd6 nbias6 0 0 sg13_hv_nmos w=32u l=2u ng=4 m=1
+cwire6 nbias6 0 100f
+
 .control
 set num_threads=1
 let missing = 0
@@ -85,7 +96,7 @@ op
 let reference = i(vprobe0)
 set reference = "$&reference"
 
-save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) v(pd5) i(vavdd5)
+save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) v(pd5) i(vavdd5) i(vavdd6)
 tran 1n 1.035m 0 2u
 let reference = $reference
 let reference_ua = reference*1e6
@@ -177,10 +188,17 @@ if isleep = 1
   let missing = missing + 1
 end
 let isleep_na = -isleep*1e9
+let isplit = 1
+meas tran isplit avg i(vavdd6) from=$&sleep_from to=$&sleep_to
+if isplit = 1
+  let missing = missing + 1
+end
+let isplit_na = -isplit*1e9
 let startup_time_ns = worst*1e9
 echo "startup_failures = $&failures"
 echo "startup_time_ns = $&startup_time_ns"
 echo "sleep_na = $&isleep_na"
+echo "sleep_split_na = $&isplit_na"
 echo "missing = $&missing"
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 if (missing > 0) or (failures > 0)

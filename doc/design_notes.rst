@@ -125,6 +125,13 @@ first tail's drain-source margin at ss_1p08V_m40C is 0.069 V, and 0.066 to
   the diode (hv 16 um by 2 um). ``make char-bias_startup`` gives no failure
   at five corners, with the bias within 5% of its current 174 to 389 ns after
   release, and reports 6 failures with the start-up device deleted.
+- The bias takes pd from the DVDD domain into an hv inverter on AVDD, with
+  no level shifter. With DVDD at 1.08 V and AVDD at 1.32 V that inverter's
+  pmos sees 0.24 V. The start-up bench holds a copy in power-down at that
+  split. At ff_1p32V_125C the copy with its three tails draws 51.5 nA against
+  44.6 nA with pd at AVDD, and the two are equal within 1 pA at typical and
+  ss (``make char-bias_startup``). The 7 nA is small against the 2 uA sleep
+  limit, so pd stays unshifted here.
 - The mismatch samples' residual reads 0.89 to 2.17%, because each resistance
   point of the bench is a separate copy with its own offset. The locked row
   is judged without samples.
