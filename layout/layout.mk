@@ -1,6 +1,6 @@
 # drawn core leaves
 
-LAYOUT_LEAVES := rcdc_rztc rcdc_cint rcdc_cboost rcdc_mux6 rcdc_drive_pair
+LAYOUT_LEAVES := rcdc_rztc rcdc_cint rcdc_cboost rcdc_mux6 rcdc_drive_pair rcdc_sense
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_LEAVES)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 layout: $(LAYOUT_GDS)
 
-# Magic draws all five in one run. It reports a Tcl error in the log and
+# Magic draws all six in one run. It reports a Tcl error in the log and
 # still exits with 0, so the log is searched, and every GDS must be new.
 $(LAYOUT_GDS) &: layout/rcdc_leaves.tcl layout/resistor_markers.py
 	@mkdir -p build/layout

@@ -311,6 +311,13 @@ proc mos {name device row w l nf left gate right {gap 0} {at {}}} {
         }
     }
 
+    # a dummy's gate on its stripes' rail
+    if {$gate eq $supply} {
+        set y_gate_far [expr {$gate_y + $toward * 0.2}]
+        rect m1 [expr {$x0 - 0.13}] [expr {min($rail, $y_gate_far)}] [expr {$xn + 0.13}] [expr {max($rail, $y_gate_far)}]
+        return
+    }
+
     # gate via stack, clear of the diffusion contacts' vias
     if {$own_contact} {
         rect poly [expr {$x - $l / 2.0}] [expr {min($edge, $gate_y)}] [expr {$x + $l / 2.0}] [expr {max($edge, $gate_y)}]
@@ -326,7 +333,7 @@ proc mos {name device row w l nf left gate right {gap 0} {at {}}} {
 
 # A pmos over an nmos in one column. Their lanes on a side would
 # overlap, so a side carries a lane of one device only, or one net.
-proc pair {p n} {
+proc pair {p n {gap 0}} {
     global leaf
     lassign $p p_name p_device p_w p_l p_left p_gate p_right
     lassign $n n_name n_device n_w n_l n_left n_gate n_right
@@ -338,8 +345,8 @@ proc pair {p n} {
         }
     }
     set reach [expr {max($p_l, $n_l) / 2.0 + 0.19 + 0.45}]
-    set x [expr {$leaf(cursor) + $reach + 0.4}]
-    set leaf(cursor) [expr {$x + $reach + 0.4}]
+    set x [expr {$leaf(cursor) + $gap + $reach + 0.4}]
+    set leaf(cursor) [expr {$x + $reach + 0.4 + $gap}]
     mos $p_name $p_device p $p_w $p_l 1 $p_left $p_gate $p_right 0 $x
     mos $n_name $n_device n $n_w $n_l 1 $n_left $n_gate $n_right 0 $x
 }
@@ -456,5 +463,162 @@ mos_leaf rcdc_mux6 1.5 3.0 0.5 {
     mux_branch 4
     mux_branch 3
 } {cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 pick0 pick1 pick2 pick3 pick4 pick5 cmp avdd avss}
+
+#----------------------------------------------------------------
+# rcdc_sense: the three tails, the first stage's loads and pair, the
+# second and third pairs, the second stage's loads, then the latch and
+# the enable switches
+#----------------------------------------------------------------
+
+# rhigh segments close enough that their implants merge
+set segment_pitch 0.86
+# bar centre to the middle of its head contact, beyond half the length
+set segment_head 0.28
+# half the implant's length beyond the body
+set segment_implant 0.61
+
+# One rhigh head's via box, just outside the head, and the Metal1 to it.
+proc head_via {x y side top} {
+    set yv [expr {$y + $side * 0.35}]
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $yv) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $yv) + 0.15}]
+    vias 1 $top [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
+    # Metal2 area of a stack (M2.d)
+    if {$top > 2} {
+        rect m2 [expr {$x - 0.15}] [expr {$yv - 0.25}] [expr {$x + 0.15}] [expr {$yv + 0.25}]
+    }
+    return $yv
+}
+
+# Metal1 strap between two neighbouring heads
+proc head_strap {xa xb y} {
+    rect m1 [expr {min($xa, $xb) - 0.23}] [expr {$y - 0.08}] [expr {max($xa, $xb) + 0.23}] [expr {$y + 0.08}]
+}
+
+# A pair of loads between the rails, in segments ordered a b b a, a b b a
+# and so on between two dummies. Each load starts and ends at the top, by
+# the avdd rail, and a link that crosses the other load goes on Metal2.
+# The loads end on the right, or on the left when flipped.
+proc load_pair {a b segments length net_a net_b {flip 0}} {
+    global leaf segment_pitch segment_head segment_implant
+    set half [expr {$length / 2.0}]
+    # implants 0.6 um below the rail's n-well, above the taps
+    set yr [expr {$leaf(p_rail) - 1.0 - $segment_implant - $half}]
+    if {$yr - $half - $segment_implant < $leaf(n_rail) + 0.5} {
+        error "$a and $b: rows too close for $length um segments"
+    }
+    set top [expr {$yr + $half + $segment_head}]
+    set bottom [expr {$yr - $half - $segment_head}]
+    set params [list w 0.5 l $length bar 0 guard 0 vias 0]
+    set count [expr {2 * $segments + 2}]
+    set last [expr {$count - 1}]
+    set x0 [expr {$leaf(cursor) + 1.6}]
+    set chain(a) {}
+    set chain(b) {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x($k) [expr {$x0 + ($flip ? $last - $k : $k) * $segment_pitch}]
+        if {$k == 0} {
+            set name ${a}_dummy
+        } elseif {$k == $last} {
+            set name ${b}_dummy
+        } else {
+            set load [expr {(($k - 1) % 4) in {0 3} ? "a" : "b"}]
+            lappend chain($load) $k
+            set name [set $load]_[llength $chain($load)]
+        }
+        place $name rhigh $x($k) $yr {*}$params
+    }
+    set leaf(cursor) [expr {$x0 + $last * $segment_pitch + 1.6}]
+
+    # down the first segment, so the even links lie at the bottom
+    foreach load {a b} {
+        set bars $chain($load)
+        for {set i 0} {$i < $segments - 1} {incr i} {
+            set from [lindex $bars $i]
+            set to [lindex $bars [expr {$i + 1}]]
+            set side [expr {$i % 2 ? 1 : -1}]
+            set end [expr {$i % 2 ? $top : $bottom}]
+            if {$to - $from == 1} {
+                head_strap $x($from) $x($to) $end
+            } else {
+                set yv [head_via $x($from) $end $side 2]
+                head_via $x($to) $end $side 2
+                rect m2 [expr {min($x($from), $x($to)) - 0.15}] [expr {$yv - 0.1}] [expr {max($x($from), $x($to)) + 0.15}] [expr {$yv + 0.1}]
+            }
+        }
+    }
+    # starts on the avdd rail
+    head_strap $x(1) $x(2) $top
+    set xm [expr {($x(1) + $x(2)) / 2.0}]
+    rect m1 [expr {$xm - 0.15}] $top [expr {$xm + 0.15}] [expr {$leaf(p_rail) + 0.3}]
+    # ends down to the tracks
+    foreach load {a b} {
+        set k [lindex $chain($load) end]
+        lane [set net_$load] $x($k) [head_via $x($k) $top 1 3]
+    }
+    # dummies shorted end to end, on the avdd rail
+    set out [expr {$flip ? 1 : -1}]
+    foreach {k side} [list 0 $out $last [expr {-$out}]] {
+        set inner [expr {$x($k) + $side * 0.45}]
+        set outer [expr {$x($k) + $side * 0.75}]
+        set near [expr {$x($k) - $side * 0.23}]
+        rect m1 [expr {min($inner, $outer)}] [expr {$bottom - 0.08}] [expr {max($inner, $outer)}] [expr {$leaf(p_rail) + 0.3}]
+        foreach y [list $top $bottom] {
+            rect m1 [expr {min($near, $outer)}] [expr {$y - 0.08}] [expr {max($near, $outer)}] [expr {$y + 0.08}]
+        }
+    }
+}
+
+# Empty tracks beside each stage's outputs keep their load and their
+# coupling alike on both sides, and between the third stage's outputs.
+mos_leaf rcdc_sense 8.0 2.0 0.5 {
+    tailgate 0
+    source1 1 fold 1 stack 1 en_n 1
+    source2 2 c 2 nbias 2
+    source3 3 en 3
+    node 4 right 4 y 4
+    vref 5 cmp 5
+    outn 6 middlep 6
+    left 7
+    outp 9 middlen 9
+} {
+    # tails side by side, their gates on one line
+    mos MT1 sg13_hv_nmos n 40 2 5 source1 tailgate avss
+    mos MT2 sg13_hv_nmos n 32 2 4 source2 tailgate avss
+    mos MT3 sg13_hv_nmos n 32 2 4 source3 tailgate avss
+    load_pair R1 R2 4 12 outn outp
+    # first pair, common centroid between dummies, each drain lane
+    # beside one source lane
+    mos M1_dummy sg13_hv_nmos n 8 0.45 1 avss avss avss
+    mos M1_1 sg13_hv_nmos n 8 0.45 1 outn node source1
+    mos M2_1 sg13_hv_nmos n 8 0.45 1 source1 vref outp
+    mos M2_2 sg13_hv_nmos n 8 0.45 1 outp vref source1
+    mos M1_2 sg13_hv_nmos n 8 0.45 1 source1 node outn
+    mos M2_dummy sg13_hv_nmos n 8 0.45 1 avss avss avss 0.4
+    # second pair between dummies, then the third, by their loads
+    mos M5_dummy sg13_lv_nmos n 1 0.3 1 avss avss avss
+    mos M5 sg13_lv_nmos n 1 0.3 1 source2 outn middlep
+    mos M6 sg13_lv_nmos n 1 0.3 1 source2 outp middlen
+    mos M6_dummy sg13_lv_nmos n 1 0.3 1 avss avss avss
+    mos M10 sg13_lv_nmos n 1 0.3 1 source3 middlep right
+    mos M9 sg13_lv_nmos n 1 0.3 1 source3 middlen left
+    # six segments of 10.67 um, short enough for the rows
+    load_pair R3 R4 6 10.67 middlep middlen 1
+    # diode loads of the third stage
+    mos M14 sg13_lv_pmos p 2 0.5 1 right right avdd
+    mos M13 sg13_lv_pmos p 2 0.5 1 avdd left left
+    # mirror and latch
+    mos M16 sg13_lv_pmos p 2 0.5 1 fold right avdd
+    mos M17 sg13_hv_nmos n 1 0.45 1 fold fold avss 0.4
+    mos M18 sg13_hv_nmos n 1 0.45 1 c fold avss 0.4
+    mos M15 sg13_lv_pmos p 2 0.5 1 c left avdd
+    pair {M19 sg13_lv_pmos 0.3 0.13 c en avdd} {M25 sg13_lv_nmos 1 0.13 avss en stack}
+    pair {M20 sg13_lv_pmos 1 0.13 y c avdd} {M21 sg13_lv_nmos 0.5 0.13 y c avss}
+    pair {M23 sg13_lv_pmos 1 0.13 cmp y avdd} {M24 sg13_lv_nmos 1 0.13 cmp y stack}
+    mos M22 sg13_lv_pmos p 1 0.13 1 cmp en avdd
+    # enable and the tails' gate switch
+    pair {MEP sg13_hv_pmos 0.5 0.45 en_n en avdd} {MEN sg13_hv_nmos 0.5 0.45 en_n en avss} 0.4
+    mos MTN sg13_lv_nmos n 0.5 0.5 1 nbias en tailgate
+    pair {MTP sg13_lv_pmos 0.5 0.5 tailgate en_n nbias} {MTD sg13_lv_nmos 0.5 0.5 tailgate en_n avss}
+} {node vref nbias en cmp avdd avss}
 
 quit -noprompt
