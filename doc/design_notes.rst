@@ -522,6 +522,78 @@ of power against 74.4 uA from the schematic, and a capacitive linearity of
 0.152% against 0.149%, at 9% and 11% more CPU (``signoff sim`` of power and
 cap_linearity on commit d55b456 with the five layout keys).
 
+The comparator rcdc_sense is the sixth leaf of the same script, 127 um by
+18 um (2,307 um²). Its nmos and pmos rows face each other across ten Metal4
+tracks, as in the other MOS leaves. From the left lie the three tails side
+by side, so that their gates share one line, then the first stage's loads,
+its pair, the second and third pairs, the second stage's loads, and at the
+right the latch and the enable switches. The first pair is four 8 um
+fingers in the order M1 M2 M2 M1 between two hv dummies, and the second
+pair stands between two lv dummies. Each load is a row of rhigh segments
+between the rails, four of 12 um for R1 and R2 and six of 10.67 um for R3
+and R4, in the order a b b a repeated and closed by a dummy at each end, so
+the two loads of a stage share their centroid. Both ends of every load lie
+at the top, by the avdd rail, and each output runs on a track whose
+neighbours are empty over its length. The leaf passes the kit's DRC and LVS,
+where netgen merges the segments and the split fingers and drops the
+dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sense_residual, schematic
+     - sense_residual, extracted
+     - Falling delay at 8.2 kOhm, schematic and extracted
+   * - tt_1p20V_27C
+     - 0.090%
+     - 0.113%
+     - 6.18 and 9.34 ns
+   * - ss_1p08V_m40C
+     - 0.067%
+     - 0.033%
+     - 10.56 and 16.08 ns
+   * - ff_1p32V_125C
+     - 0.079%
+     - 0.112%
+     - 3.56 and 4.95 ns
+
+The extracted figures come from ``signoff run signoff/rcdc_sense.toml`` on
+commit f0526a0, which passed DRC, LVS and the row at every corner and
+failed only because the pending list still names the row as undrawn. A
+copy of that commit without the pending row gave the same figures and
+SIGNOFF PASS. The
+schematic figures come from ``signoff sim`` of the same bench with
+``--schematic`` on that commit. The extracted bench took 194 to 277 CPU
+seconds a corner against 92 to 95 on the schematic. With all six leaves
+extracted, the whole circuit's capacitive linearity at typical was 0.167%
+against its limit of 0.5%, in 255 CPU seconds (``signoff sim`` of
+cap_linearity without samples on the same commit).
+
+- The first floorplan gave 0.152% at ff_1p32V_125C against 0.15%. Its
+  outputs' tracks lay beside busy ones, so outn carried 14.4 fF of wiring
+  against 9.7 fF on outp, most of it to source3 and node, and middlen 8.1 fF
+  against 6.0 fF on middlep. The first stage's loads now lie left of its
+  pair and the third pair beside the second, the outputs' tracks have
+  empty neighbours, and the third stage's outputs an empty track between
+  them. That leaves 7.6 to 9.1 fF on the first stage's outputs, 3.3 to
+  4.0 fF on the second's and 4.9 to 5.4 fF on the third's. R3 and R4 went
+  from four segments of 16 um to six, so that the rows need no extra
+  height for them.
+- The wiring, not the split fingers, slows the comparator. On the
+  intermediate layout (0.106% at typical), ngspice runs of the bench's
+  typical deck with the wiring capacitors of the first two stages' outputs
+  taken out gave 0.063%, with those of the third stage and latch taken out
+  0.086%, and with the first pair's drain areas halved to those of shared
+  drains 0.100%.
+- The via stacks at the loads' ends broke the Metal2 area rule (M2.d), and
+  got the same Metal2 pad as the gate stacks.
+- At ss_1p08V_m40C every operating point of the extracted bench falls back
+  to ngspice's transient one, after gmin stepping meets a singular matrix at
+  the joints between rhigh segments. The schematic's did not. The trip
+  point's figures agree with the schematic run (source1 at 0.159 V, nbias at
+  0.678 V, tail margin 0.069 V), and the cause is not traced.
+
 Crossings of the specification's ranges
 ---------------------------------------
 
