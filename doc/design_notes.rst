@@ -500,7 +500,7 @@ Each change was judged on the same waveforms where it could be.
 Drawing the core leaves
 -----------------------
 
-Five leaves are drawn by ``layout/rcdc_leaves.tcl`` in Magic's batch mode
+Six leaves are drawn by ``layout/rcdc_leaves.tcl`` in Magic's batch mode
 (``make layout``). These faults were met on the way, each with its fix.
 
 - Magic writes the kit's rppd and rhigh without the EXTBlock layer, and rhigh

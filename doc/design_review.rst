@@ -231,8 +231,9 @@ perturbed runs of one failing case.
        gain is 25 to 32 at the three corners and both crossings.
      - ``sense_residual`` of ``signoff/rcdc_sense.toml`` on the schematic in
        CI (0.067 to 0.090%), which the bench's ``gain`` figure beside it
-       explains; the crossings by ``scripts/run_deck.tcl``. The drawn row is
-       pending until the comparator is drawn
+       explains; the crossings by ``scripts/run_deck.tcl``. The drawn
+       comparator's extraction gives 0.033 to 0.113% in the same
+       configuration
    * - L3
      - The clamp touches the substrate, so at ff, 125 C it draws 128 nA and
        one junction sees 0.47 V forward.
