@@ -137,6 +137,8 @@ value="* Stand-ins for the isolated p-wells. The kit's isolbox is not used: with
 * its p-well on 1 GOhm it settles at -9.1 V with 9 nA into the 1.32 V supply
 * (4 um box, ff, 125 C), and at 4 mV once its three leakage diodes of
 * emission coefficient 30 to 100 are taken out.
+* A 'timestep too small' stop that names one of these junctions names only
+* the last device loaded, see the design notes on convergence.
 * n+/p-well junction: the kit's dantenna cards (darea, dperim, dcorner)
 * without their breakdown terms. darea's soft breakdown (nbv=48.9) switches in
 * at -3nVt and steps the current by four decades there (15 fA to 0.4 nA at

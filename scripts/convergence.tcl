@@ -7,6 +7,11 @@
 # tclsh scripts/convergence.tcl ?-cases {cap50 convert res8 power}? ?-steps LIST? ?-jobs N? ?-report?
 # With -report it reads the run folders that are already there and runs nothing.
 # -steps runs only the given steps again, and the summary still reads all 21.
+#
+# tclsh scripts/convergence.tcl -cases CASE -steps STEP -trace SECONDS
+# runs one stopped variant again with every node of its log probed from
+# SECONDS on, and writes each Newton iterate to iterates.txt in a folder
+# beside it.
 
 namespace eval convergence {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -257,6 +262,187 @@ proc convergence::run_all {work names jobs {chosen ""}} {
     }
 }
 
+# Newton iterates of a stopped run. ngspice prints only accepted points, so a
+# Verilog-A probe without contributions reads 16 nodes at every evaluation and
+# prints them through $debug. It adds no matrix entry, and the stop of
+# cap50 k+05 came back at the same time step with it.
+proc convergence::probe_source {} {
+    set ports [lmap index [lsearch -all [lrepeat 16 x] x] {string cat p $index}]
+    set values [join [lmap port $ports {string cat V( $port )}] ,]
+    return [string map [list PORTS [join $ports ,] VALUES $values FORMAT [string repeat " %g" 16]] {`include "disciplines.vams"
+module convergence_probe(PORTS);
+  inout PORTS;
+  electrical PORTS;
+  parameter integer id = 0;
+  parameter real start = 0;
+  analog begin
+    if ($abstime >= start)
+      $debug("PROBE %d %.12eFORMAT", id, $abstime, VALUES);
+  end
+endmodule
+}]
+}
+
+# node names of a run's initial transient solution, internal nodes left out
+proc convergence::nodes_of_log {log} {
+    set lines [split $log \n]
+    set first [lsearch -regexp $lines {^Initial Transient Solution}]
+    if {$first < 0} {
+        error "no initial transient solution in the log"
+    }
+    set header [lsearch -start $first -regexp $lines {^----\s+-------}]
+    if {$header < 0} {
+        error "no node table in the log"
+    }
+    set nodes {}
+    foreach line [lrange $lines [expr {$header + 1}] end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        set name [lindex $line 0]
+        if {[string first # $name] < 0} {
+            lappend nodes $name
+        }
+    }
+    if {![llength $nodes]} {
+        error "no nodes in the log"
+    }
+    return $nodes
+}
+
+# deck with the probes on the given nodes and their module loaded first
+proc convergence::traced {text nodes start osdi} {
+    set lines [split $text \n]
+    set index [lsearch -regexp $lines {(?i)^\s*\.control\s*$}]
+    if {$index < 0} {
+        error "no .control line in the case deck"
+    }
+    set cards {}
+    set count [llength $nodes]
+    for {set first 0; set id 0} {$first < $count} {incr first 16; incr id} {
+        set group [lrange $nodes $first [expr {$first + 15}]]
+        # a short last group repeats its last node
+        while {[llength $group] < 16} {
+            lappend group [lindex $group end]
+        }
+        lappend cards ".model convergence_probe$id convergence_probe id=$id start=$start"
+        lappend cards "nconvergence_probe$id [join $group] convergence_probe$id"
+    }
+    set lines [linsert $lines [expr {$index + 1}] "pre_osdi $osdi"]
+    return [join [linsert $lines $index {*}$cards] \n]
+}
+
+# one row a Newton iterate: time and every node, nan where a value is missing
+# The probes print in load order, so an iterate ends when a probe comes again.
+proc convergence::iterates {log count} {
+    set groups [expr {($count + 15) / 16}]
+    set rows {}
+    set row [dict create]
+    set time ""
+    foreach line [split $log \n] {
+        if {![regexp {PROBE (\d+) (\S+)(.*)$} $line -> id stamp rest]} {
+            continue
+        }
+        if {[dict exists $row $id]} {
+            lappend rows [list $time $row]
+            set row [dict create]
+        }
+        set time $stamp
+        set values {}
+        foreach field [lrange [regexp -all -inline {\S+} $rest] 0 15] {
+            if {[string is double -strict $field] && ![string match -nocase *nan* $field]} {
+                lappend values $field
+            } else {
+                lappend values nan
+            }
+        }
+        while {[llength $values] < 16} {
+            lappend values nan
+        }
+        dict set row $id $values
+    }
+    if {[dict size $row]} {
+        lappend rows [list $time $row]
+    }
+    set table {}
+    foreach item $rows {
+        lassign $item stamp row
+        set values {}
+        for {set id 0} {$id < $groups} {incr id} {
+            if {[dict exists $row $id]} {
+                lappend values {*}[dict get $row $id]
+            } else {
+                lappend values {*}[lrepeat 16 nan]
+            }
+        }
+        lappend table [list $stamp [lrange $values 0 [expr {$count - 1}]]]
+    }
+    return $table
+}
+
+# the node farthest outside 0 V to the supply, a line an iterate
+proc convergence::farthest {table nodes supply} {
+    set lines {}
+    set number 0
+    foreach item $table {
+        lassign $item stamp values
+        set worst ""
+        set distance -1
+        set missing 0
+        foreach name $nodes value $values {
+            if {$value eq "nan"} {
+                incr missing
+                continue
+            }
+            set outside [expr {$value > $supply ? $value - $supply : ($value < 0 ? -$value : 0.0)}]
+            if {$outside > $distance} {
+                set distance $outside
+                set worst "$name=$value"
+            }
+        }
+        lappend lines [format "%d %s %s nan=%d" $number $stamp $worst $missing]
+        incr number
+    }
+    return $lines
+}
+
+proc convergence::trace_run {work name step start} {
+    variable root
+    variable decks
+    lassign [dict get $decks $name] deck_path corner
+    set source [folder_of $work $name $step]
+    if {![file exists [file join $source run.log]]} {
+        error "no run.log in $source; run the step first"
+    }
+    set nodes [nodes_of_log [read_file [file join $source run.log]]]
+    set folder "${source}_trace"
+    file delete -force $folder
+    file mkdir $folder
+    set probe [file join $folder convergence_probe.va]
+    write_file $probe [probe_source]
+    exec openvaf $probe -o [file join $folder convergence_probe.osdi] 2>@1
+    set text [variant [read_file [file join $root $deck_path]] [load_of $step]]
+    set deck [file join $folder $name.sp]
+    write_file $deck [traced $text $nodes $start [file join $folder convergence_probe.osdi]]
+    # the run stops, so its exit status is not the point
+    catch {exec tclsh [file join $root scripts run_deck.tcl] $deck $corner $folder >@ stdout 2>@1}
+    set log [read_file [file join $folder run.log]]
+    set table [iterates $log [llength $nodes]]
+    if {![llength $table]} {
+        error "no iterates in [file join $folder run.log]"
+    }
+    set handle [open [file join $folder iterates.txt] w]
+    puts $handle "time [join $nodes]"
+    foreach item $table {
+        puts $handle "[lindex $item 0] [join [lindex $item 1]]"
+    }
+    close $handle
+    regexp -line {^\.param vdd=(\S+)} [read_file [file join $folder run.sp]] -> supply
+    set lines [farthest $table $nodes $supply]
+    write_file [file join $folder farthest.txt] "[join $lines \n]\n"
+    return $folder
+}
+
 proc convergence::main {arguments} {
     variable root
     variable decks
@@ -264,6 +450,7 @@ proc convergence::main {arguments} {
     set jobs 4
     set chosen [steps]
     set report 0
+    set trace ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -279,8 +466,11 @@ proc convergence::main {arguments} {
             -report {
                 set report 1
             }
+            -trace {
+                set arguments [lassign $arguments trace]
+            }
             default {
-                error "unknown option '$option'; usage: convergence.tcl ?-cases LIST? ?-steps LIST? ?-jobs N? ?-report?"
+                error "unknown option '$option'; usage: convergence.tcl ?-cases LIST? ?-steps LIST? ?-jobs N? ?-report? ?-trace SECONDS?"
             }
         }
     }
@@ -305,6 +495,17 @@ proc convergence::main {arguments} {
     }
     set work [file join $root build convergence]
     file mkdir $work
+    if {$trace ne ""} {
+        if {![string is double -strict $trace]} {
+            error "-trace takes a time in seconds, not '$trace'"
+        }
+        if {[llength $names] != 1 || [llength $chosen] != 1} {
+            error "-trace takes one case and one step"
+        }
+        set folder [trace_run $work [lindex $names 0] [lindex $chosen 0] $trace]
+        puts "iterates in [file join $folder iterates.txt], farthest nodes in [file join $folder farthest.txt]"
+        return 1
+    }
     set start [clock milliseconds]
     if {!$report} {
         run_all $work $names $jobs $chosen

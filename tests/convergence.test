@@ -274,4 +274,49 @@ test bad_case {an unknown case is refused} -body {
     convergence::main {-cases {cap5} -report}
 } -returnCodes error -match glob -result {unknown case 'cap5'*}
 
+# traces of a stopped run
+set node_log "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n----                                   -------\navdd                                      1.08\nxdut.x1.out                         0.5\nxdut.x1.d1#internal                 0.4\nv1#branch                       -1e-09\n\ndoAnalyses: TRAN:  Timestep too small\n"
+
+test trace_nodes {node names of the initial solution, internal and branch rows left out} -body {
+    convergence::nodes_of_log $node_log
+} -result {avdd xdut.x1.out}
+
+test trace_nodes_missing {a log without the initial solution fails} -body {
+    convergence::nodes_of_log "Error: no such deck\n"
+} -returnCodes error -match glob -result {no initial transient solution*}
+
+test trace_deck {probes before .control, the module loaded before the netlist} -body {
+    set nodes [lmap index [lsearch -all [lrepeat 17 x] x] {string cat n $index}]
+    set lines [split [convergence::traced "* title\n.include x\n.control\ntran 1n 1u\n.endc\n.end" $nodes 2e-5 /tmp/probe.osdi] \n]
+    list [llength [lsearch -all $lines {.model convergence_probe*}]] \
+        [lindex [lsearch -inline $lines {nconvergence_probe1 *}] end-1] \
+        [lsearch -inline $lines {.model convergence_probe1 *}] \
+        [lrange $lines end-4 end-3]
+} -result {2 n16 {.model convergence_probe1 convergence_probe id=1 start=2e-5} {.control {pre_osdi /tmp/probe.osdi}}}
+
+test trace_probe_ports {the probe module has sixteen ports} -body {
+    regexp {module convergence_probe\(([^)]*)\)} [convergence::probe_source] -> ports
+    llength [split $ports ,]
+} -result 16
+
+set probe_log "OSDI(debug) n: PROBE 1 1.0e-06 17 1.2 -nan -nan -nan -nan -nan -nan -nan -nan -nan -nan -nan -nan -nan -nan\nOSDI(debug) n: PROBE 0 1.0e-06 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16\nOSDI(debug) n: PROBE 1 2.0e-06 -nan 0.5\nOSDI(debug) n: PROBE 0 2.0e-06 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 -ndoAnalyses: TRAN:  Timestep too small\n"
+
+test trace_iterates {one row an iterate in load order, nan for a missing or garbled value} -body {
+    set table [convergence::iterates $probe_log 18]
+    list [llength $table] [lrange [lindex $table 0 1] 15 17] [lindex $table 1 0] [lrange [lindex $table 1 1] 14 17]
+} -result {2 {16 17 1.2} 2.0e-06 {0.5 nan nan 0.5}}
+
+test trace_farthest {the node farthest outside the supply, and the nan count} -body {
+    set table [convergence::iterates $probe_log 18]
+    convergence::farthest $table [lmap index [lsearch -all [lrepeat 18 x] x] {string cat n $index}] 1.08
+} -result {{0 1.0e-06 n16=17 nan=0} {1 2.0e-06 n0=0.5 nan=2}}
+
+test trace_one_step {a trace takes one case and one step} -body {
+    convergence::main {-cases {cap50 convert} -steps 5 -trace 2e-5}
+} -returnCodes error -match glob -result {-trace takes one case and one step}
+
+test trace_time {a trace takes a time} -body {
+    convergence::main {-cases cap50 -steps 5 -trace soon}
+} -returnCodes error -match glob -result {-trace takes a time*}
+
 cleanupTests
