@@ -257,6 +257,66 @@ the Newton iterations from about 13 to 5 a time point. gmin at 10 pS, itl4,
 and the looser abstol and vntol date from before the step was capped, and no
 run has yet shown whether they still matter.
 
+After the comparator and clamp change the target stopped once in 84 runs,
+the 50 pF point at k = +5, 23.37 us into the run, and the message named the
+stand-in n+/p-well junction xd2 in the clamp of branch 0. Branch 0 is idle in
+that run, and its wells hold 0.47 V and 0.44 V from start to stop. The
+failing attempt was read with ``tclsh scripts/convergence.tcl -cases cap50
+-steps 5 -trace 23.369e-6``, which runs the variant again with a Verilog-A
+probe that prints all 365 named nodes at every Newton iteration. The probe
+adds no matrix entry, and the run stopped at the same step.
+
+The failing attempt is a 0.95 ns step from 23.3694 us, taken as the
+comparator of branch 1 fires. Within 14 iterations the comparator output and
+the mux switch. Then the drive pair of branch 1 leaves the rails (its E node
+at 38 V, its header at -16 V and then 1246 V), its enable logic follows (en1
+at 6e5 V, the gate's NAND inputs at 7e13 V), and the 28th iterate is NaN.
+Every clamp node keeps its accepted voltage until the sense node is already
+at 23 V. Every retry after it starts from NaN and fails, as described
+above. At the earlier edges of the same run, attempts of
+0.33 to 1 ns took 27 to 40 iterations and converged. The stop is therefore
+the edge failure of the design review's L1, with the 1 ns maximum step at
+the margin of convergence at this edge at ss_1p08V_m40C. The clamp was
+not its cause, so its stand-ins are unchanged, and ``make char-clamp`` still
+gives 0.138 V, 3.4 pA and 1.19 fF at ff_1p32V_125C.
+
+Other runs of k = +5 bear on the method. Pausing the run at 23.0 us or
+later and resuming it, with nothing changed, cleared the stop, which shows
+again that one passing run proves nothing. itl4 at 10 in place of 100 gave
+the same 25,623 attempts with the same iteration counts, and the same stop,
+because ngspice 45 raises any iteration limit below 100 to 100. itl4 in the
+sign-off's options therefore does nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Maximum step
+     - Options
+     - Stopped
+     - CPU seconds
+   * - 50 pF point of cap_linearity at ss_1p08V_m40C
+     - 1 ns
+     - the sign-off's, with trtol=7 from the case deck
+     - 1 of 21 (k = +5)
+     - 3,708
+   * - the same
+     - 0.5 ns
+     - the same
+     - 0 of 21
+     - 6,741
+
+The first row is ``tclsh scripts/convergence.tcl -cases cap50 -jobs 4``,
+the command of ``make convergence``, on commit 9bc4bd2 on 2026-12-23 with
+the sign-off's options (itl4=100). The same command on a copy of the tree
+whose options set itl4=10 gave the same stop and 3,716 CPU seconds, and on
+a copy whose case deck sets a 0.5 ns maximum step it gave the second row. That step removes the stop, but
+each run costs 1.8 times as much (321 against 179 CPU seconds a completed
+run). At that ratio cap_linearity would add about 2,400 CPU seconds to a
+sign-off that is already over its budget. cap_linearity and its case deck
+therefore keep 1 ns, so that the target goes on scoring what the sign-off
+runs, and this stop stays open.
+
 Measures in the sequence bench
 ------------------------------
 
