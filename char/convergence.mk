@@ -2,7 +2,7 @@
 
 JOBS ?= 4
 # power is its own bench, the one run at 2 ns with trtol at 7
-CONVERGENCE_CASES ?= cap50 convert res8 power
+CONVERGENCE_CASES ?= cap50 convert res8 power sequence50 sequence64
 
 .PHONY: convergence
 

@@ -4,7 +4,7 @@
 # so each case deck runs 21 times with its output load stepped by that much,
 # and every run must complete.
 #
-# tclsh scripts/convergence.tcl ?-cases {cap50 convert res8 power}? ?-steps LIST? ?-jobs N? ?-report?
+# tclsh scripts/convergence.tcl ?-cases {cap50 convert res8 power sequence50 sequence64}? ?-steps LIST? ?-jobs N? ?-report?
 # With -report it reads the run folders that are already there and runs nothing.
 # -steps runs only the given steps again, and the summary still reads all 21.
 #
@@ -21,6 +21,8 @@ namespace eval convergence {
         convert {char/convergence_convert.sp ss_1p08V_m40C}
         res8 {char/convergence_res8.sp tt_1p20V_27C}
         power {benches/power.sp tt_1p20V_27C}
+        sequence50 {char/convergence_sequence50.sp tt_1p20V_27C}
+        sequence64 {char/convergence_sequence64.sp tt_1p20V_27C}
     }
     variable first_step -10
     variable last_step 10
