@@ -746,5 +746,54 @@ circuit was not measured.
 each, stopped 1 of 84 (14,909 CPU seconds). The 50 pF point at
 ss_1p08V_m40C, k = +5, stopped at 23.37 us with 'timestep too small' at the
 new clamp's stand-in n+/p-well junction of the inner well. convert, the
-8.2 kOhm point and power stopped none. The cause is not traced yet. Both
-failures are open.
+8.2 kOhm point and power stopped none. The section on convergence traces
+that stop to branch 1's drive pair, not the clamp.
+
+CPU seconds with the comparator drawn
+-------------------------------------
+
+The CI of commit 93d4c56 on another machine reported 16,302 CPU seconds.
+The drive pair's own bench took 4.7 and 4.8 CPU seconds there at ss and
+typical, against 3.8 here, so that machine counts about 1.25 times as many
+seconds for the same run. Eight copies of one 5 us slice run together here
+took 41.3 CPU seconds each, against 38.8 for one alone, so running fewer
+benches at a time would save little.
+
+Drawing the comparator made every whole-circuit run dearer. The same 5 us
+slice of convert at typical took 38.5 CPU seconds on schematics (2,925
+circuit equations), 52.2 with the five first leaves extracted and 71.1 with
+all six (5,442 equations), and model evaluation is 80% of it. The extraction
+keeps each finger and each dummy as its own device, so the comparator has
+43 MOS and 24 rhigh segments against 31 and 4 in its schematic, and the
+drive pair 47 MOS against 17. One kit MOS costs about 2.6 us an iteration
+and one rhigh segment 1.4 us.
+
+Each change below was tried on the same waveforms or slice, outside CI.
+
+- Fewer resistive points. Five of the eight points (8.2, 10, 15, 30 and
+  64 kOhm) read 0.207% at ss_1p08V_m40C against 0.265% on all eight, and
+  0.122% against 0.154% at ff_1p32V_125C. The line hides its bend on five
+  points, so res_linearity keeps eight.
+- Fewer resistive edges. The period from e2 to e3 moved the 64 kOhm point
+  by -0.063% at ff and e3 to e4 by -0.020%, against e4 to e5, so the
+  resistive runs keep five edges.
+- A 4 ns step on convert. In 20 us at typical it cut the time points from
+  21,307 to 16,711 but the CPU only from 154 to 142 seconds, because the
+  edges cost most (about 190 steps under 0.1 ns at each edge). It moved the
+  period by -35 ppm and was not taken, since it saves too little to be worth
+  a new score.
+- Trapezoidal integration cut the same slice to 130 seconds (+30 ppm) but
+  stopped the power bench at 3.3 us at typical, so the method stays gear.
+- KLU in place of the default solver gave the same periods to 0.1 ps, the
+  power within 0.01%, and 5 to 7% less CPU on the slice and the 50 pF point.
+  It is now a project option.
+- The sequence at a 2 ns step. Its first 12 us with 50 pF and with 64 kOhm
+  ran to the end in 21 of 21 load variants each, where the 50 pF conversion
+  had stopped at 5.9 us before the clamp change. The sequence now runs at
+  2 ns, and the convergence target holds both starts as cases.
+- Options at their defaults, on the 50 pF point at ss_1p08V_m40C: gmin at
+  1 pS took 173 CPU seconds against 176, vntol at 1 uV 176, itl4 at 10 180,
+  and abstol at 1 pA 183, and none moved the period by more than 5 ppm.
+  itl4 below 100 is raised to 100 by ngspice (see the section on
+  convergence), so the 180 is noise. gmin, itl4 and vntol now take their
+  defaults, and abstol stays at 0.1 nA.
