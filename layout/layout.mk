@@ -5,8 +5,8 @@ LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_LEAVES)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
-layout: $(LAYOUT_GDS)
+.PHONY: layout layout-png extract-reduced
+layout: $(LAYOUT_GDS) extract-reduced
 
 # Magic draws all six in one run. It reports a Tcl error in the log and
 # still exits with 0, so the log is searched, and every GDS must be new.
@@ -27,3 +27,16 @@ doc/figures/leaves.png: $(LAYOUT_GDS) layout/render_png.py
 	@mkdir -p doc/figures
 	$(PYTHON_EXE) layout/render_png.py $@ $(LAYOUT_GDS)
 	@size=$$(stat -c %s $@); test $$size -lt 200000 || { echo "layout-png: $@ is $$size bytes"; exit 1; }
+
+# each leaf extracted for the whole-circuit runs, its fingers merged and
+# its shorted dummies dropped; Magic's log is searched as above
+REDUCED := $(addprefix build/extracted_reduced/,$(addsuffix .spice,$(LAYOUT_LEAVES)))
+extract-reduced: $(REDUCED)
+
+build/extracted_reduced/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract_reduced.tcl layout/reduce_netlist.tcl
+	@mkdir -p build/extracted_reduced/work
+	rm -f $@ build/extracted_reduced/work/$*.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_reduced.tcl < /dev/null > build/extracted_reduced/work/$*.magic.log 2>&1
+	@if grep -i error build/extracted_reduced/work/$*.magic.log; then exit 1; fi
+	@test -s build/extracted_reduced/work/$*.spice || { echo "extract-reduced: $* not extracted"; exit 1; }
+	tclsh layout/reduce_netlist.tcl $* build/extracted_reduced/work/$*.spice build/xschem/$*.spice $@
