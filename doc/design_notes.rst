@@ -601,6 +601,104 @@ cap_linearity without samples on the same commit).
   point's figures agree with the schematic run (source1 at 0.159 V, nbias at
   0.678 V, tail margin 0.069 V), and the cause is not traced.
 
+Reduced extraction for the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off's own extraction keeps every finger and every dummy as its
+own device, so with all six leaves extracted the whole circuit spent most
+of its CPU loading transistor models. ``make extract-reduced`` (part of
+``make layout``) extracts each leaf flat with Magic, with capacitance to
+substrate and coupling and no wire resistance, and reduces it as a
+post-layout flow does for top-level simulation. Fingers with the same
+gate, source, drain and bulk nets, length and width become one device with
+``m`` set to their count and the mean of their junction areas. Devices
+with every terminal on one net, or every terminal but the bulk on one
+supply, are dropped. Series rhigh and rppd segments stay as drawn, and
+every capacitance stays. Nets take the schematic's names from netgen's
+pairing of the reduced netlist with the schematic, and the ports its
+order.
+
+Magic's own merge writes ``M=n`` with the first finger's junction areas,
+which loses the wider end diffusions, so the fingers are merged after it.
+The kit's MOS passes ``m`` to the model's mult. Twenty hv pmos fingers of
+the drive pair's header against one device of ``m=20`` gave the same
+drain charge over a switching transient to six digits, while one device of
+``ng=20`` and the summed width moved the edge current by 0.13%. Its
+mismatch sigma of the threshold falls with ``m`` as with separate fingers,
+but the width and length draws are shared (4 nm and 2 nm against fingers
+of 3 um and more).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - MOS, sign-off's and reduced
+     - Resistors
+   * - rcdc_sense
+     - 43 and 27
+     - 24 and 20
+   * - rcdc_drive_pair
+     - 47 and 17
+     -
+   * - rcdc_mux6
+     - 52 and 52
+     -
+   * - rcdc_rztc
+     -
+     - 7 and 5
+
+The capacitance of every leaf is the same in both (180.3 fF on
+rcdc_sense, 115.2 fF on rcdc_drive_pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sign-off's extraction
+     - Reduced
+     - CPU seconds, sign-off's and reduced
+   * - cap_linearity, period at 5 pF
+     - 618.6205 ns
+     - 618.6313 ns
+     -
+   * - the same at 10 and 50 pF
+     - 882.0204 and 2978.4667 ns
+     - 882.0119 and 2978.4717 ns
+     -
+   * - cap_linearity, residual
+     - 0.16743%
+     - 0.16652%
+     - 274.4 and 167.7
+   * - drive_edge at tt, ss, ff
+     - 3.638, 5.568, 2.689 ns
+     - 3.639, 5.570, 2.662 ns
+     - 3.9 to 4.0 and 1.6 a corner
+   * - sense_residual at tt, ss, ff
+     - 0.1129, 0.03334, 0.1120%
+     - 0.11263, 0.03348, 0.11193%
+     - 232, 334, 236 and 218, 298, 197
+   * - mux_delay, cint_value, cboost_value, rztc_drift
+     - 0.9659 ns, 11.009 pF, 5.5019 pF, 43.391 ppm/C
+     - the same at every corner
+     - the same
+
+The whole-circuit figures come from ``signoff sim`` of cap_linearity at
+tt_1p20V_27C without samples, on ``signoff/rcdc.toml`` before and after
+commit 8812f76 gave each drawn leaf its reduced netlist. The leaves'
+figures come from ``signoff sim`` of each leaf's bench at its corners, on
+its own configuration and on a copy that names the reduced netlist.
+
+- The periods moved by up to 0.002% and the residual by 0.5% of its
+  reading, which is more than 0.01%. The step control, not the circuit,
+  moves them. The 5 pF point run again at reltol 1e-5, trtol 1 and a
+  0.25 ns maximum step gave 618.4994 ns on the sign-off's netlist and
+  618.5007 ns on the reduced one, a gap of 0.0002%, while each moved by
+  0.12 ns from its run at the sign-off's settings. drive_edge's 1% at ff
+  went the same way: at reltol 1e-6 and a 5 ps maximum step both netlists
+  gave 2.671 ns at ff and 5.541 ns at ss.
+- sense_residual moved by 0.2 to 0.4% of its reading, and no run at a
+  finer step has yet shown whether the step control explains it.
+
 Crossings of the specification's ranges
 ---------------------------------------
 
