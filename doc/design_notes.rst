@@ -695,7 +695,7 @@ its own configuration and on a copy that names the reduced netlist.
   618.5007 ns on the reduced one, a gap of 0.0002%, while each moved by
   0.12 ns from its run at the sign-off's settings. drive_edge's 1% at ff
   went the same way: at reltol 1e-6 and a 5 ps maximum step both netlists
-  gave 2.671 ns at ff and 5.541 ns at ss.
+  gave 3.619 ns at tt, 5.541 ns at ss and 2.671 ns at ff.
 - sense_residual moved by 0.2 to 0.4% of its reading, and no run at a
   finer step has yet shown whether the step control explains it.
 
