@@ -884,7 +884,8 @@ Each change below was tried on the same waveforms or slice, outside CI.
   stopped the power bench at 3.3 us at typical, so the method stays gear.
 - KLU in place of the default solver gave the same periods to 0.1 ps, the
   power within 0.01%, and 5 to 7% less CPU on the slice and the 50 pF point.
-  It is now a project option.
+  It was not taken, because it moved the convergence target's stops (see
+  below).
 - The sequence at a 2 ns step. Its first 12 us with 50 pF and with 64 kOhm
   ran to the end in 21 of 21 load variants each, where the 50 pF conversion
   had stopped at 5.9 us before the clamp change. The sequence now runs at
@@ -893,5 +894,16 @@ Each change below was tried on the same waveforms or slice, outside CI.
   1 pS took 173 CPU seconds against 176, vntol at 1 uV 176, itl4 at 10 180,
   and abstol at 1 pA 183, and none moved the period by more than 5 ppm.
   itl4 below 100 is raised to 100 by ngspice (see the section on
-  convergence), so the 180 is noise. gmin, itl4 and vntol now take their
-  defaults, and abstol stays at 0.1 nA.
+  convergence), so the 180 is noise.
+
+``make convergence`` then scored the options. With KLU and gmin, itl4 and
+vntol at their defaults, six cases in 21 variants each stopped 3 of 126
+(18,595 CPU seconds): none of the 50 pF point, convert or the 8.2 kOhm
+point, 1 of power and 2 of the sequence's 64 kOhm start. With KLU alone
+added to the options as scored before, power, and the sequence's 50 pF and
+64 kOhm starts, stopped 2 of 63 (3,481 CPU seconds), one on each start.
+The options as scored before gave 0 of 42 on those two starts and 0 of 21
+on power. Each change thus moves the chaotic stops rather than removing
+them, and the options stay as they were scored, without KLU. Both runs
+were made with ``tclsh scripts/convergence.tcl`` through ``make
+convergence`` on commit b500e5f and its KLU edit, outside CI.

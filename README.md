@@ -60,14 +60,17 @@ bench's method, what it moved against the longer method, and the CPU table.
 
 ## Drawn leaves
 
-![The five drawn leaves: rcdc_rztc, rcdc_cint, rcdc_cboost, rcdc_mux6 and rcdc_drive_pair](doc/figures/leaves.png)
+![The six drawn leaves: rcdc_rztc, rcdc_cint, rcdc_cboost, rcdc_mux6, rcdc_drive_pair and rcdc_sense](doc/figures/leaves.png)
 
-Five leaves of the core are drawn in Magic by one batch script
-(`layout/rcdc_leaves.tcl`), and the whole-circuit rows simulate their
-extracted netlists. Each has its own configuration with one locked row on
-that leaf alone, judged on its extraction at every corner the row names.
-The comparator rcdc_sense is not drawn yet, so its row is met only on its
-schematic and stands in the pending list, as do the other leaves.
+Six leaves of the core are drawn in Magic by one batch script
+(`layout/rcdc_leaves.tcl`). Each has its own configuration with one locked
+row on that leaf alone, judged on signoff's extraction at every corner the
+row names, after the kit's DRC and LVS. The whole-circuit rows simulate a
+reduced extraction of the same layouts (`make extract-reduced`, part of
+`make layout`), in which the parallel fingers of a transistor are one
+device and shorted dummies are dropped, with every extracted capacitance
+kept. The design notes give its equivalence runs. The gate, clamp, bias and
+output buffer are not drawn yet and are simulated from their schematics.
 
 | Leaf | Row | Limit | Least to worst over the corners | Kind |
 |---|---|---|---|---|
