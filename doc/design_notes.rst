@@ -905,5 +905,8 @@ added to the options as scored before, power, and the sequence's 50 pF and
 The options as scored before gave 0 of 42 on those two starts and 0 of 21
 on power. Each change thus moves the chaotic stops rather than removing
 them, and the options stay as they were scored, without KLU. Both runs
-were made with ``tclsh scripts/convergence.tcl`` through ``make
-convergence`` on commit b500e5f and its KLU edit, outside CI.
+were ``make convergence`` outside CI, the first on the options of commit
+3443212 and the second on those of fdaec42 with KLU added. The scores
+without KLU are the 0 of 42 sequence starts above, run with the options of
+commit d0f44ff (the same decks, run one at a time, before they joined the
+target) and the section on convergence for the other cases.

@@ -221,8 +221,9 @@ perturbed runs of one failing case.
      - high
      - An explicit maximum step on every whole-circuit transient, 1 ns where
        a period is measured and 2 ns where edges are counted.
-     - ``make convergence`` (outside CI, 42 perturbed runs, result in the
-       design notes); every bench of the CI run completes
+     - ``make convergence`` (outside CI, six cases of 21 perturbed runs,
+       results in the design notes); every bench of the CI run completes.
+       The 50 pF point at ss still stops in 1 of 21 and is pending
    * - L2
      - The comparator's two-stage gain falls from 38.6 at ss, -40 C to 7.0 at
        ff_1p08V_125C, so its own residual is 0.281% there against 0.15%.
@@ -276,7 +277,9 @@ perturbed runs of one failing case.
      - CI needed about 17,000 CPU seconds once every run completes.
      - high
      - Fewer periods and points from a per-row table, the later conversions
-       of the sequence on a 10 us window, CPU seconds summed in CI.
+       of the sequence on a 10 us window and the sequence at a 2 ns step,
+       the whole-circuit rows on a reduced extraction of the drawn leaves,
+       CPU seconds summed in CI.
      - the CPU table in the design notes; CI prints each run's CPU seconds
        and their sum
 
