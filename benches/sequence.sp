@@ -38,10 +38,11 @@ vsel2 sel2_host 0 pwl(0 0
 .control
 set num_threads=1
 save v(osc_out) v(pd_host)
-* The last done rises near 202.1 us. At a 2 ns step the 50 pF and
-* 64 kOhm starts stopped in 2 of 42 load variants with KLU, so the sequence
-* keeps 1 ns.
-tran 20n 202.6u 0 1n
+* The last done rises near 202.1 us. The 2 ns cap stopped the 50 pF
+* conversion at 5.9 us before the clamp's lower stack moved into isolated
+* wells; since then the first 12 us of the 50 pF and of the 64 kOhm
+* conversion complete in 21 of 21 load variants each.
+tran 20n 202.6u 0 2n
 wrdata conversion.txt v(osc_out) v(pd_host)
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc

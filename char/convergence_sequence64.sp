@@ -1,4 +1,4 @@
-* Convergence: the sequence's first 12 us at its 1 ns maximum step, with its
+* Convergence: the sequence's first 12 us at its 2 ns maximum step, with its
 * first release moved to the 64 kOhm branch (code 3)
 * the host sources of benches/sequence.sp; only its first release runs
 .param c0=50p c1=45p c2=40p r0=64k r1=57k r2=50k
@@ -34,7 +34,7 @@ vsel2 sel2_host 0 pwl(0 0
 .control
 set num_threads=1
 save v(osc_out) v(pd_host)
-tran 20n 12u 0 1n
+tran 20n 12u 0 2n
 wrdata conversion.txt v(osc_out) v(pd_host)
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc

@@ -885,14 +885,15 @@ Each change below was tried on the same waveforms or slice, outside CI.
 - KLU in place of the default solver gave the same periods to 0.1 ps, the
   power within 0.01%, and 5 to 7% less CPU on the slice and the 50 pF point.
   In the sign-off it saved more, 16% on convert at typical and 10% on
-  cap_linearity, and it is now a project option.
+  cap_linearity, but in the CI run of dfa7e3d convert at typical stopped
+  with it at 17.5 us, so it is not used.
 - The sequence at a 2 ns step. Its first 12 us with 50 pF and with 64 kOhm
   ran to the end in 21 of 21 load variants each, where the 50 pF conversion
   had stopped at 5.9 us before the clamp change, and the sequence took
   1,101 CPU seconds in the CI run of fdaec42 against 1,427 at 1 ns in that
-  of d47b015. With KLU the same starts stopped 2 of 42, so the sequence is
-  back at 1 ns with KLU, and the convergence target holds both starts as
-  cases at 1 ns.
+  of d47b015. With KLU the same starts stopped 2 of 42 at 2 ns and 0 of 42
+  at 1 ns. Without KLU the sequence runs at 2 ns, and the convergence
+  target holds both starts as cases.
 - Options at their defaults, on the 50 pF point at ss_1p08V_m40C: gmin at
   1 pS took 173 CPU seconds against 176, vntol at 1 uV 176, itl4 at 10 180,
   and abstol at 1 pA 183, and none moved the period by more than 5 ppm.
@@ -907,10 +908,11 @@ added to the options as scored before, power, and the sequence's 50 pF and
 64 kOhm starts, stopped 2 of 63 (3,481 CPU seconds), one on each start.
 The options as scored before gave 0 of 42 on those two starts and 0 of 21
 on power. Each change thus moves the chaotic stops rather than removing
-them. gmin and vntol stay as scored, and KLU is kept with the sequence
-back at 1 ns, where its two starts stopped 0 of 42 with KLU (3,325 CPU
-seconds, ``make convergence`` with the two cases on the options of the
-commit after fdaec42). The two runs before
+them. gmin and vntol stay as scored. With KLU and the sequence at 1 ns its
+two starts stopped 0 of 42 (3,325 CPU seconds, ``make convergence`` with
+the two cases on commit dfa7e3d), but the CI run of that commit stopped
+convert at typical, so KLU is out and the options are those scored before.
+The two runs before
 were ``make convergence`` outside CI, the first on the options of commit
 3443212 and the second on those of fdaec42 with KLU added. The scores
 without KLU are the 0 of 42 sequence starts above, run with the options of

@@ -29,30 +29,35 @@ hold the line straight against 2 pF of pad and trace.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire
-loads). No layout is drawn yet, so nothing is extracted, and the real-number
-model is not built yet.
+The whole-circuit rows simulate the six drawn leaves from their reduced
+extraction and the gate, clamp, bias and output buffer from their
+schematics, with the wires between leaves as estimated loads. signoff marks
+such a row "met on the schematic", because some of its cells have no
+layout. The real-number model is not built yet.
 
-| Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C | Kind |
-|---|---|---|---|---|---|
-| Sequence, worst count error over six branches | at most 1 count | 0 counts | | | schematic |
-| Convert, count error at 10 pF | at most 1 count | 0 (113 periods, 4916 clocks) | 0 (97, 4871) | 0 (130, 4920) | schematic |
-| Capacitive linearity, worst residual of reading | at most 0.5% | 0.149% | 0.130% | 0.228% | schematic |
-| the same, six fixed-seed mismatch samples | at most 0.5% | 0.131 to 0.161% | | | schematic |
-| Resistive linearity, worst residual of reading | at most 0.5% | 0.115% | 0.132% | 0.257% | schematic |
-| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0012% | 0.0010% | 0.0001% | schematic |
-| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.004, 0.0003, 0.0006% | 0.0006, 0.0002, 0.005% | 0.067, 0.018, 0.048% | schematic |
-| Start-up, first edge after release (the same releases) | at most 1 period | 0.71, 0.64, 0.76 | 0.73, 0.65, 0.82 | 0.71, 0.64, 0.75 | schematic |
-| Sleep, AVDD current | at most 2 uA | | | 0.49 uA | schematic |
-| Power, AVDD current at 10 pF | at most 200 uA | 74.4 uA | | | schematic |
-| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 65.0 ppm/C (-24.8 below 27 C, +65.0 above) | | | schematic |
+| Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C |
+|---|---|---|---|---|
+| Sequence, worst count error over six branches | at most 1 count | 0 counts | | |
+| Convert, count error at 10 pF | at most 1 count | 0 (111 periods, 4895 clocks) | 0 (95, 4883) | 0 (129, 4898) |
+| Capacitive linearity, worst residual of reading | at most 0.5% | 0.167% | 0.164% | 0.179% |
+| the same, six fixed-seed mismatch samples | at most 0.5% | 0.168 to 0.179% | | |
+| Resistive linearity, worst residual of reading | at most 0.5% | 0.273% | 0.329% | 0.224% |
+| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0003% | 0.0006% | 0.0010% |
+| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.004, 0.0004, 0.023% | 0.001, 0.0003, 0.030% | 0.046, 0.011, 0.026% |
+| Start-up, first edge after release (the same releases) | at most 1 period | 0.70, 0.64, 0.74 | 0.72, 0.64, 0.78 | 0.71, 0.64, 0.75 |
+| Sleep, AVDD current | at most 2 uA | | | 0.544 uA |
+| Power, AVDD current at 10 pF | at most 200 uA | 73.7 uA | | |
+| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 53.5 ppm/C | | |
 
 The figures come from `signoff run signoff/rcdc.toml` within `.ci/run` on a
-clean clone of commit d47b015, on 2026-12-23, whose sign-off ended SIGNOFF
-OPEN and took 8,866 CPU seconds of simulation (1641 s for the whole CI on
-8 cores). Model agreement, the logic's
-rows and resolution are not built yet, and they stand in `signoff/pending`
-with every other open item. CI prints that list.
+clean clone of commit fdaec42, on 2026-12-23, whose sign-off ended SIGNOFF
+OPEN and whose simulations took 10,516 CPU seconds against the budget of
+12,000. That CI run failed only on the planted fault of the timing
+resistor, whose build had come to include the reduced extraction; the
+next commit builds the leaves alone there, and that configuration then
+passed on its own (`signoff run signoff/rcdc_rztc.toml`). Model agreement, the logic's rows and resolution are not built yet,
+and they stand in `signoff/pending` with every other open item. CI prints
+that list.
 
 The linearity figures come from few periods a point, because the simulation
 is deterministic and every edge costs CPU. The design notes give each
@@ -74,16 +79,17 @@ output buffer are not drawn yet and are simulated from their schematics.
 
 | Leaf | Row | Limit | Least to worst over the corners | Kind |
 |---|---|---|---|---|
-| rcdc_sense | sense_residual | at most 0.15% | 0.067 to 0.090% | schematic |
+| rcdc_sense | sense_residual | at most 0.15% | 0.033 to 0.113% | extracted |
 | rcdc_mux6 | mux_delay | at most 1 ns | 0.570 to 0.966 ns | extracted |
 | rcdc_drive_pair | drive_edge | at most 10 ns | 2.69 to 5.57 ns | extracted |
 | rcdc_rztc | rztc_drift (typical) | at most 50 ppm/C | 43.4 ppm/C | extracted |
 | rcdc_cint | cint_value | 8.5 to 11.5 pF | 9.02 to 11.01 pF | extracted |
 | rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
 
-These figures come from the sign-off in `.ci/run` on a clean clone of
-commit 93d4c56. That CI run failed, because its simulations took 15,226 CPU
-seconds against the budget of 12,000 (see the design notes).
+The comparator's figures come from its own configuration on commit
+f0526a0, the others from the sign-off in `.ci/run` on a clean clone of
+commit 93d4c56. Each leaf passed DRC and LVS again in the CI run of
+fdaec42.
 
 ## Ports of rcdc_top
 
