@@ -12,7 +12,7 @@ CORNER ?= tt_1p20V_27C
 .PHONY: all build netlists demo test tcl-test signoff
 all: demo
 
-build: netlists cosim layout
+build: netlists cosim layout extract-reduced
 
 # leaf netlists
 netlists: $(NETLISTS)

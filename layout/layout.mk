@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png extract-reduced
-layout: $(LAYOUT_GDS) extract-reduced
+layout: $(LAYOUT_GDS)
 
 # Magic draws all six in one run. It reports a Tcl error in the log and
 # still exits with 0, so the log is searched, and every GDS must be new.

@@ -53,9 +53,10 @@ The figures come from `signoff run signoff/rcdc.toml` within `.ci/run` on a
 clean clone of commit fdaec42, on 2026-12-23, whose sign-off ended SIGNOFF
 OPEN and whose simulations took 10,516 CPU seconds against the budget of
 12,000. That CI run failed only on the planted fault of the timing
-resistor, whose build had come to include the reduced extraction; the
-next commit builds the leaves alone there, and that configuration then
-passed on its own (`signoff run signoff/rcdc_rztc.toml`). Model agreement, the logic's rows and resolution are not built yet,
+resistor, whose build had come to include the reduced extraction. `make
+layout` now draws the leaves alone and `make build` adds the reduced
+extraction, and that configuration then passed on its own (`signoff run
+signoff/rcdc_rztc.toml`). Model agreement, the logic's rows and resolution are not built yet,
 and they stand in `signoff/pending` with every other open item. CI prints
 that list.
 
@@ -72,7 +73,7 @@ Six leaves of the core are drawn in Magic by one batch script
 row on that leaf alone, judged on signoff's extraction at every corner the
 row names, after the kit's DRC and LVS. The whole-circuit rows simulate a
 reduced extraction of the same layouts (`make extract-reduced`, part of
-`make layout`), in which the parallel fingers of a transistor are one
+`make build`), in which the parallel fingers of a transistor are one
 device and shorted dummies are dropped, with every extracted capacitance
 kept. The design notes give its equivalence runs. The gate, clamp, bias and
 output buffer are not drawn yet and are simulated from their schematics.
