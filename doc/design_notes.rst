@@ -479,49 +479,60 @@ about 17,000 once every run completed. The whole sign-off must stay within
      - CPU seconds in CI
    * - sequence
      - six conversions, 100 us at 50 pF and then five 10 us windows, each
-       after 10 us of sleep, 1 ns maximum step
+       after 10 us of sleep, 2 ns maximum step
      - tt
-     - 1427
+     - 1101 (1427 at 1 ns)
    * - convert
      - 100 us at 10 pF, 2 ns
      - tt, ss, ff
-     - 982, 904, 1033
+     - 1090, 992, 1157 (982, 904, 1033)
    * - cap_linearity and its mismatch row
      - five points to three edges each (e2 to e3), 1 ns, trtol 7
      - tt, ss, ff, six samples at tt
-     - 190, 210, 203; samples 192 to 204; 1786 in all
+     - about 210 a run, 1930 in all (1786)
    * - res_linearity
      - eight points to five edges each (e4 to e5), 1 ns
      - tt, ss, ff
-     - 450, 445, 452
+     - about 540 a run, 1617 in all (1347)
    * - crosstalk
      - 10 pF with both loads, five edges each (e4 to e5), 1 ns, trtol 7
      - tt, ss, ff
-     - 80, 91, 85
+     - 311 in all (256)
    * - wakeup and startup
      - three releases to six edges each (reference e4 to e6), 1 ns
      - tt, ss, ff
-     - 236, 257, 237
+     - 863 in all (730)
    * - sleep
      - 20 us in power-down, 10 ns
      - ff, and the planted fault at ff
-     - 15, 11
+     - 13 in all (26)
    * - power
      - four periods at 10 pF, 2 ns, trtol 7
      - tt
-     - 58
+     - 63 (58)
    * - gain_drift
      - 5 and 50 pF at -40, 27 and 125 C, four edges each, 1 ns, trtol 7
      - tt
-     - 320
+     - 368 (320)
+   * - sense_residual, the comparator's own configuration
+     - eight exponentials, 8.2 to 64 kOhm, on signoff's extraction
+     - tt, ss, ff
+     - 273 to 372 a run, 925 in all (not run)
+   * - the five other leaves' configurations
+     - one short bench each
+     - their rows' corners
+     - about 70 in all
    * - all
      -
      -
-     - 8866
+     - 10,516 (8,866)
 
 The CPU seconds are those that ``scripts/cpu_report.tcl`` summed after the
-sign-off in ``.ci/run`` on a clean clone of commit d47b015, on 2026-12-23,
-whose CI took 1641 s on 8 cores. The corners are listed as tt, ss, ff.
+sign-off in ``.ci/run`` on a clean clone of commit fdaec42, on 2026-12-23,
+whose CI took about 31 minutes on 8 cores, with the six leaves drawn and
+simulated from their reduced extraction. The figures in brackets are from
+the CI run of commit d47b015, on schematics, whose CI took 1641 s on 8
+cores. The corners are listed as tt, ss, ff.
 
 Each change was judged on the same waveforms where it could be.
 
@@ -555,7 +566,8 @@ Each change was judged on the same waveforms where it could be.
   quarter but stopped convert, so reltol stays at 1e-4.
 - The sequence's later conversions use the counter's short window of 500
   cycles. A 2 ns maximum step stopped its 50 pF conversion at 5.9 us at
-  typical, so the sequence runs at 1 ns.
+  typical, so the sequence ran at 1 ns until the clamp change (see the
+  section on CPU seconds with the comparator drawn).
 
 Drawing the core leaves
 -----------------------
@@ -766,7 +778,9 @@ Each block's shortest bench ran once at the crossings (``make crossings``):
 supply against temperature (ss_1p32V_m40C and ff_1p08V_125C), and passives
 against transistors at 1.2 V and 27 C (res and cap wcs with ff MOS, res and
 cap bcs with ss MOS). Every run completed, on the schematics of commit
-93d4c56.
+0668397, on 2026-12-23 (3 minutes on six cores). The leaf schematics are
+those of the whole-circuit sign-off, with the constant-gm comparator, the
+isolated clamp and the bias in its own cell.
 
 .. list-table::
    :header-rows: 1
@@ -806,19 +820,25 @@ cap bcs with ss MOS). Every run completed, on the schematics of commit
      - 9.00, 4.50 pF
      - 11.00, 5.50 pF
      - 9.00, 4.50 pF
-   * - gate vref settling
-     - 50.8 ns
-     - 28.9 ns
-     - 41.2 ns
-     - 41.6 ns
+   * - gate vref settling, with the real sense cells
+     - 124 ns
+     - 94 ns
+     - 172 ns
+     - 107 ns
+   * - gate vref settling, 48 fF of gates in place of the cells
+     - 13.4 ns
+     - 11.5 ns
+     - 13.4 ns
+     - 11.5 ns
    * - clamp, largest lower junction
      - 0.450 V
      - 0.133 V
      - 0.262 V
      - 0.262 V
 
-The drive pair, mux, gate and output buffer ran before the bias moved out of
-the gate, so their vref figures are the old ones. The timing resistor's
+The gate's vref is slow with the six sense cells as its load, as at the
+three corners (pending as budget_vref_settle), and meets 20 ns only into
+48 fF of gates. The timing resistor's
 drift follows its resistor corner alone, and its row holds at typical only
 (design review, M4). The clamp's cold and 27 C figures follow gmin, as at
 typical and ss, and only ff_1p08V_125C balances its wells. The output
