@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# CPU seconds of every simulation in the sign-off's folders, and their sum
-# against the budget. Usage: tclsh scripts/cpu_report.tcl ?-budget S? FOLDER...
+# CPU seconds of every simulation and command bench in the sign-off's
+# folders, and their sum against the budget. Usage: tclsh scripts/cpu_report.tcl ?-budget S? FOLDER...
 
 set budget 12000
 if {[lindex $argv 0] eq "-budget"} {
@@ -13,8 +13,12 @@ if {![llength $folders]} {
 }
 
 # ngspice logs at any depth: a run.log beside its run.sp, since signoff's
-# own logs (a fault's copy of the run) share the name
+# own logs (a fault's copy of the run) share the name. A command bench's
+# command.log counts its children too, so its folder is not searched further.
 proc logs_below {folder} {
+    if {[file exists [file join $folder command.log]]} {
+        return [list [file join $folder command.log]]
+    }
     set found {}
     if {[file exists [file join $folder run.sp]]} {
         set found [glob -nocomplain -types f -directory $folder run.log]

@@ -54,6 +54,30 @@ test tool_log {a log without a deck beside it is no simulation} -body {
     list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
 } -result {0 {{cpu_s_total = 11.0}}}
 
+test command_bench {a command bench's log counts, and its own runs below it do not} -body {
+    set base [folder command {spec/convert/tt "cpu_s = 100"}]
+    set bench [file join $base spec model tt]
+    file mkdir [file join $bench characterise]
+    set handle [open [file join $bench command.log] w]
+    puts $handle "period_error_pct = 0.1\ncpu_s = 40.5"
+    close $handle
+    set handle [open [file join $bench characterise run.log] w]
+    puts $handle "cpu_s = 30"
+    close $handle
+    close [open [file join $bench characterise run.sp] w]
+    lassign [report $base] status output
+    list $status [regexp -line -inline {^cpu_s_total = .*$} $output]
+} -result {0 {{cpu_s_total = 140.5}}}
+
+test command_bench_missing {a command bench without its CPU line fails} -body {
+    set base [folder command_missing {spec/convert/tt "cpu_s = 100"}]
+    file mkdir [file join $base spec logic tt]
+    set handle [open [file join $base spec logic tt command.log] w]
+    puts $handle "failures = 0"
+    close $handle
+    lindex [report $base] 0
+} -result 1
+
 test two_folders {the runs of two configurations add up} -body {
     set first [folder first {spec/convert/tt "cpu_s = 900.5"}]
     set second [folder second {spec/cint_value/ss "cpu_s = 0.5"}]
