@@ -7,7 +7,7 @@ char-supply_leak: netlists
 	tclsh scripts/run_deck.tcl char/supply_leak.sp tt_1p20V_27C build/char/supply_leak/tt_1p20V_27C > build/char/supply_leak.log
 	tclsh scripts/datasheet_figures.tcl supply_leak build/char/supply_leak/tt_1p20V_27C
 
-# about 500 CPU s a corner on schematics
+# about 730 CPU s a corner on schematics
 char-pad_cap: netlists
 	@set -o pipefail; for corner in $(DATASHEET_CORNERS); do \
 	  echo "== pad_cap $$corner"; \
@@ -19,7 +19,7 @@ char-pad_cap: netlists
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl build/signoff doc/figures
 
-# two points on each of the six branches at typical, about 500 CPU s
+# two points on each of the six branches at typical, about 830 CPU s
 char-branches: netlists
 	tclsh scripts/run_deck.tcl char/branches.sp tt_1p20V_27C build/char/branches/tt_1p20V_27C > build/char/branches.log
 	tclsh scripts/datasheet_figures.tcl branches build/char/branches/tt_1p20V_27C

@@ -938,3 +938,31 @@ were ``make convergence`` outside CI, the first on the options of commit
 without KLU are the 0 of 42 sequence starts above, run with the options of
 commit d0f44ff (the same decks, run one at a time, before they joined the
 target) and the section on convergence for the other cases.
+
+Datasheet runs outside CI
+-------------------------
+
+The datasheet's sensitivities come from three decks run once outside CI on
+the schematics of commit 5550fd3, on 2026-12-23, with ``scripts/run_deck.tcl``.
+Each period is the mean of two periods from e2 (one period for the pad
+runs, as in cap_linearity).
+
+- ``make char-supply_leak`` (177 CPU seconds, typical). At 10 pF the period
+  is 874.50, 872.14 and 870.60 ns at an AVDD of 1.08, 1.20 and 1.32 V, a
+  least-squares slope of -1.86% a volt. The trip point is a ratio of AVDD, so
+  what is left is the loop delay and the driver resistance moving with the
+  supply. A leak across the 10 pF sensor lengthens the period by 0.187% at
+  10 MOhm and 1.97% at 1 MOhm.
+- ``make char-pad_cap`` (730 CPU seconds a corner). The five capacitive
+  points of cap_linearity with more pad and trace capacitance on every pin
+  gave a worst residual of 0.159, 0.402, 0.710 and 1.043% at 2, 4, 6 and
+  8 pF at typical, and 0.173 and 0.442% at 2 and 4 pF at ff_1p32V_125C. At
+  ff the run with 6 pF stopped with 'timestep too small' at 2.72 us in its
+  5 pF point, the only stop in its 20 points, and was not repeated, since
+  typical already misses the limit there. The linearity row holds up to
+  4 pF a pin.
+- ``make char-branches`` (832 CPU seconds, typical). Two points on each
+  branch, 10 and 50 pF or 10 and 64 kOhm, give gains of 52.390 ns/pF on
+  every capacitive branch with offsets of 348.0 to 348.2 ns, and
+  28.542 ns/kOhm on every resistive branch with offsets of 23.8 to 23.9 ns.
+  The gains of the three branches of a kind agree within 0.001%.
