@@ -88,9 +88,10 @@ module rcdc_sequencer (
     logic settle_met;
     logic no_branch;
 
-    // sleep_count counts clock edges since pd rose, so a release when it
-    // reads SLEEP_CYCLES - 1 comes SLEEP_CYCLES edges after pd rose
-    assign sleep_met  = sleep_count == 9'(SLEEP_CYCLES - 1);
+    // sleep_count counts clock edges since pd rose or reset was released, and
+    // the release waits one edge more than 500, so that a reset released just
+    // before a clock edge still leaves 10 us
+    assign sleep_met  = sleep_count == 9'(SLEEP_CYCLES);
     assign settle_met = settle_count == 2'(SETTLE_CYCLES - 1);
     assign no_branch  = sel[2] & sel[1];
 

@@ -42,3 +42,8 @@ build/cosim/rcdc_counter_model.spice: rtl/rtl.mk
 cosim-demo: cosim
 	tclsh scripts/run_deck.tcl char/cosim_demo.sp $(CORNER)
 	tclsh scripts/run_deck.tcl char/cosim_demo_external.sp $(CORNER)
+
+# sequencer and counter around the real-number model, and the reset test
+.PHONY: logic-test
+logic-test:
+	tclsh scripts/logic.tcl -out build/logic
