@@ -918,3 +918,98 @@ were ``make convergence`` outside CI, the first on the options of commit
 without KLU are the 0 of 42 sequence starts above, run with the options of
 commit d0f44ff (the same decks, run one at a time, before they joined the
 target) and the section on convergence for the other cases.
+
+Sequencer and sensor status
+---------------------------
+
+The sequencer owns pd and sel. It takes the host's request with a branch
+code while pd is high, holds sel for two clocks, releases pd for one
+counter window and raises it again at done. The release waits for the
+sleep count, which starts when pd rises or reset is released. At done the
+sequencer judges the counts and reports a status, and the logic's counts
+read zero unless the status is OK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Name
+     - Cause
+   * - 0
+     - OK
+     - period inside the branch's range
+   * - 1
+     - NO_EDGES
+     - fewer than two edges in the window (a shorted or open resistive
+       sensor, a shorted capacitive one)
+   * - 2
+     - TOO_FAST
+     - mean period under 4 clocks, as an edge divider clocked by osc_out
+       counts it
+   * - 3
+     - OUT_OF_RANGE
+     - mean period outside the branch's limits (an open capacitive sensor)
+   * - 4
+     - NO_CONVERSION
+     - code 6 or 7, and the value after reset
+   * - 5
+     - ABORTED
+     - the host's power_down before the window ended
+
+The limits compare twice n_clocks with n_periods times a constant in
+10 ns units, so no divider is needed. They come from the periods of the
+linearity benches at the three corners in the sign-off run on commit
+dfa7e3d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Valid ends over the corners
+     - Limits
+     - Margin
+   * - capacitive
+     - 522 ns (5 pF, ff) to 3364 ns (50 pF, ss)
+     - 470 to 3840 ns
+     - 11% and 14%
+   * - resistive
+     - 233 ns (8.2 kOhm, ff) to 2055 ns (64 kOhm, ss)
+     - 200 to 2340 ns
+     - 14% and 14%
+
+An open capacitive sensor leaves Cboost alone. From the period equation
+that is 0.55 of the 5 pF period in R times C, or about 0.58 with the loop
+delays, so at most about 424 ns at ss. The low capacitive limit splits the
+gap between that and the fastest 5 pF period.
+
+A resistive sensor near a short runs faster than the clock can sample, and
+the counter then reads a steady alias. With the model, a shorted R0 read
+433 periods in 4973 clocks, a mean of 230 ns that looks like 8 kOhm, and a
+21 ns square read 236 periods in 4956 clocks, a mean of 420 ns. Four flops
+clocked by osc_out divide its edges by eight, and their top bit crosses
+into clk through two flops. More than window / 32 of its toggles in a
+window is a mean period under 80 ns, where the short half of a resistive
+period (about 30%) falls under one clock. Both cases above read TOO_FAST.
+
+The first release after reset came 9985 ns after the reset was released
+(logic bench, first cut). The sleep count released at 500 clock edges
+after pd rose, which is exactly 10 us after a conversion, but a reset is
+released between edges. The release now waits 501 edges.
+
+The first range check picked the constant before multiplying and kept all
+16 bits of n_periods, 1,152 generic cells for the sequencer alone in
+Yosys's generic synthesis. A product by each constant, picked after, on 11
+bits of n_periods gives 889. A window of at most 8191 clocks with 2048
+periods or more has a mean under 4 clocks, out of every range, and reads
+OUT_OF_RANGE.
+
+The logic bench first drove its own pulses from the release time that a
+monitor records on the same pd edge. The two processes raced, and the
+pulses began 20 us early, from the previous release. The pulse driver now
+takes the time of the pd edge it waited for.
+
+The reset test first polled ready every microsecond while the request
+stayed high. A held request starts the next conversion one clock after
+ready rises, so the poll missed it and the run took 38 CPU seconds waiting.
+The test now drops the request when busy rises and polls each clock, and
+the run takes about 2 CPU seconds.

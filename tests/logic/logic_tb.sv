@@ -166,7 +166,7 @@ module logic_tb;
     int count_error;
     int count_error_max = 0;
 
-    task automatic convert(string name, logic [2:0] code, logic [2:0] want);
+    task automatic convert(string name, logic [2:0] code, logic [2:0] want, bit released = 1'b1);
         int waited;
         int window;
         int releases_before;
@@ -217,7 +217,7 @@ module logic_tb;
                      dut.counted_periods, dut.counted_clocks);
         end
 
-        if (code >= 3'd6 || want == ABORTED && releases == releases_before)
+        if (code >= 3'd6 || !released)
             check({name, ": no release"}, releases == releases_before);
         else
             check({name, ": one release"}, releases == releases_before + 1);
@@ -353,7 +353,7 @@ module logic_tb;
 
         // power_down while the request waits out the sleep
         fork
-            convert("power_down before the release", 3'd2, ABORTED);
+            convert("power_down before the release", 3'd2, ABORTED, 1'b0);
             begin
                 repeat (30) @(posedge clk);
                 power_down = 1'b1;
