@@ -1,22 +1,27 @@
 // Real-number model of the oscillator core for logic benches. The picked
 // branch's node decays exponentially towards the driven end of its resistor,
 // keeps going through the trip point for the loop delay, and then steps by
-// a·VDD as D and E swap. Every value comes from the characterisation of one
-// corner (+model_params=PATH), and the sensors from +sensor0= to +sensor5= or
-// set_sensor.
+// about a·AVDD as D and E swap. Every value comes from the characterisation
+// of one corner (+model_params=PATH), and the sensors from +sensor0= to
+// +sensor5= or set_sensor.
 //
 // One half period, with V_inf the node's asymptote and tau its time constant:
-//   rising half   tau = (R + R_up) C_total   V_inf = AVDD + I_leak (R + R_up)
-//   falling half  tau = (R + R_dn) C_total   V_inf = I_leak (R + R_dn)
+//   tau_0         (R + R_E) C_total, R_E = R_up in the rising half, R_dn in the falling
+//   tau           tau_0 / 2 + sqrt(tau_0^2 / 4 + R_D C_couple^2 (R + R_E)),
+//                 about tau_0 + a R_D C_couple, R_D being D's driver
+//   V_inf         AVDD + I_leak (R + R_up) rising, I_leak (R + R_dn) falling
 //   node          v(t) = V_inf + (v0 - V_inf) exp(-(t - t0) / tau)
 //   crossing      t_x = t0 + tau ln((V_inf - v0) / (V_inf - x AVDD))
 //   slope there   s = |V_inf - x AVDD| / tau
 //   loop delay    d = d_low + (d_high - d_low) ln(s / s_low) / ln(s_high / s_low)
-//   swap at       t_x + d, where the node steps by +a AVDD (end of the rising
-//                 half) or -a AVDD (end of the falling half)
-// with a = C_couple / C_total. Capacitive branch: C_couple = C + C_couple_extra,
-// C_total = C + C_total_extra, R = the timing resistor. Resistive branch:
-// C_couple and C_total fixed, R = the sensor.
+//   swap          at t_x + d the node moves by a times D's jump
+// with a = C_couple / C_total. D's driver carries the node's displacement
+// current, so D sits off its rail by R_D C_couple dv/dt:
+//   D = rail - R_D C_couple (v - V_inf) / tau
+// and the swap solves v' = v + a (D'(v') - D(v)) for the node after it.
+// Capacitive branch: C_couple = C + C_couple_extra, C_total = C +
+// C_total_extra, R = the timing resistor. Resistive branch: C_couple and
+// C_total fixed, R = the sensor.
 
 `timescale 1ns / 1fs
 
@@ -31,7 +36,8 @@ module rcdc_model (
     real trip_ratio;
     real rise_slope_low, rise_delay_low, rise_slope_high, rise_delay_high;
     real fall_slope_low, fall_delay_low, fall_slope_high, fall_delay_high;
-    real r_up, r_down;
+    real r_up, r_down;          // E's drivers
+    real r_d_up, r_d_down;      // D's drivers
     real r_timing;
     real cap_couple_extra, cap_total_extra;
     real res_couple, res_total;
@@ -74,6 +80,8 @@ module rcdc_model (
         else if (name == "fall_delay_high") fall_delay_high = value;
         else if (name == "r_up") r_up = value;
         else if (name == "r_down") r_down = value;
+        else if (name == "r_d_up") r_d_up = value;
+        else if (name == "r_d_down") r_d_down = value;
         else if (name == "r_timing") r_timing = value;
         else if (name == "cap_couple_extra") cap_couple_extra = value;
         else if (name == "cap_total_extra") cap_total_extra = value;
@@ -84,7 +92,7 @@ module rcdc_model (
         return 1'b1;
     endfunction
 
-    localparam int PARAMETER_COUNT = 18;
+    localparam int PARAMETER_COUNT = 20;
 
     task automatic load_parameters();
         string path, line, name;
@@ -163,6 +171,8 @@ module rcdc_model (
     real   node_time;        // seconds
     real   node_final;       // V_inf of the present half
     real   node_tau;         // tau of the present half
+    real   d_rail;           // D's rail in the present half
+    real   d_gain;           // R_D C_couple / tau: D's offset per volt of v - V_inf
     real   event_time;       // crossing or swap, seconds; negative for none
     // $realtime rounds to whole units inside an expression in Verilator, so
     // it is copied here first
@@ -179,12 +189,26 @@ module rcdc_model (
 
     // asymptote and time constant of the half; parked is both ends low
     task automatic start_half(input half_t next);
-        real driver;
+        real e_driver, d_driver, tau_0;
         half = next;
         tripped = 1'b0;
-        driver = (next == RISING) ? r_up : r_down;
-        node_tau = (resistance + driver) * cap_total;
-        node_final = node_leakage * (resistance + driver) + ((next == RISING) ? avdd : 0.0);
+        e_driver = (next == RISING) ? r_up : r_down;
+        d_driver = (next == FALLING) ? r_d_up : r_d_down;
+        tau_0 = (resistance + e_driver) * cap_total;
+        node_tau = tau_0 / 2.0 + $sqrt(tau_0 * tau_0 / 4.0
+                                       + d_driver * cap_couple * cap_couple * (resistance + e_driver));
+        node_final = node_leakage * (resistance + e_driver) + ((next == RISING) ? avdd : 0.0);
+        d_rail = (next == FALLING) ? avdd : 0.0;
+        d_gain = (node_tau > 0.0) ? d_driver * cap_couple / node_tau : 0.0;
+    endtask
+
+    // D jumps to its new rail, and the node follows by a times the jump
+    task automatic change_half(input half_t next);
+        real d_before, a;
+        d_before = d_rail - d_gain * (node - node_final);
+        start_half(next);
+        a = (cap_total > 0.0) ? cap_couple / cap_total : 0.0;
+        node = (node + a * (d_rail - d_before) + a * d_gain * node_final) / (1.0 + a * d_gain);
     endtask
 
     // linear in log slope between the two characterised slopes, and never
@@ -233,17 +257,15 @@ module rcdc_model (
         event_time = event_time + loop_delay(half, slope);
     endtask
 
-    // swap: D and E change over and the node steps by a·AVDD
+    // swap: D and E change over
     task automatic swap_now();
         advance(event_time);
         if (half == RISING) begin
-            node = node + cap_couple / cap_total * avdd;
             osc_out = 1'b1;
-            start_half(FALLING);
+            change_half(FALLING);
         end else begin
-            node = node - cap_couple / cap_total * avdd;
             osc_out = 1'b0;
-            start_half(RISING);
+            change_half(RISING);
         end
         plan_event();
     endtask
@@ -257,34 +279,31 @@ module rcdc_model (
         now = $realtime;
         advance(now * 1.0e-9);
         if (sel !== code_before) begin
-            // another branch: its node sat parked at ground
+            // another branch, whose node sat parked at ground
+            osc_out = 1'b0;
             node = 0.0;
+            branch_values((sel < 3'd6) ? sel : 3'd0);
+            start_half(PARKED);
         end
         if (!running) begin
             // a high D falls with pd and takes the node down with it
-            if (half == FALLING) begin
-                node = node - cap_couple / cap_total * avdd;
-            end
             osc_out = 1'b0;
-            branch_values((sel < 3'd6) ? sel : 3'd0);
-            start_half(PARKED);
-        end else begin
+            if (half != PARKED) change_half(PARKED);
+        end else if (half == PARKED) begin
+            // release: E rises at once
             branch_values(sel);
-            if (half == PARKED || sel !== code_before) begin
-                // release: E rises at once
-                osc_out = 1'b0;
-                start_half(RISING);
-            end else begin
-                // a sensor changed: the same half with new values, and a
-                // loop delay already running keeps its end
-                keep_tripped = tripped;
-                keep_event = event_time;
-                start_half(half);
-                tripped = keep_tripped;
-                if (tripped) begin
-                    event_time = keep_event;
-                    return;
-                end
+            change_half(RISING);
+        end else begin
+            // a sensor changed: the same half with new values, and a loop
+            // delay already running keeps its end
+            keep_tripped = tripped;
+            keep_event = event_time;
+            branch_values(sel);
+            start_half(half);
+            tripped = keep_tripped;
+            if (tripped) begin
+                event_time = keep_event;
+                return;
             end
         end
         plan_event();

@@ -16,7 +16,8 @@ module rcdc_model_tb;
     // values of unit_test.params
     localparam real AVDD = 1.2;
     localparam real TRIP = 0.8;
-    localparam real R_TIMING = 20e3, R_UP = 300.0, R_DOWN = 150.0;
+    localparam real R_TIMING = 20e3, R_UP = 110.0, R_DOWN = 55.0;
+    localparam real R_D_UP = 250.0, R_D_DOWN = 160.0;
     localparam real COUPLE_EXTRA = 5.2e-12, TOTAL_EXTRA = 7.55e-12;
 
     int passed = 0;
@@ -47,27 +48,46 @@ module rcdc_model_tb;
         return delay_low + (delay_high - delay_low) * $ln(slope / slope_low) / $ln(slope_high / slope_low);
     endfunction
 
+    // time constant of a half with D's driver
+    function automatic real tau_of(input real r_e, input real r_d, input real cap);
+        real tau_0;
+        tau_0 = (R_TIMING + r_e) * (cap + TOTAL_EXTRA);
+        return tau_0 / 2.0 + $sqrt(tau_0 * tau_0 / 4.0
+                                   + r_d * (cap + COUPLE_EXTRA) ** 2 * (R_TIMING + r_e));
+    endfunction
+
     // steady state of the equations in closed form, no leakage
     function automatic real settled_period(input real cap);
-        real trip, a, tau_rise, tau_fall, delay_rise, delay_fall, top, bottom;
+        real trip, a, tau_rise, tau_fall, delay_rise, delay_fall, gain_rise, gain_fall;
+        real swap, d_before, top, bottom;
         trip = TRIP * AVDD;
         a = (cap + COUPLE_EXTRA) / (cap + TOTAL_EXTRA);
-        tau_rise = (R_TIMING + R_UP) * (cap + TOTAL_EXTRA);
-        tau_fall = (R_TIMING + R_DOWN) * (cap + TOTAL_EXTRA);
+        tau_rise = tau_of(R_UP, R_D_DOWN, cap);
+        tau_fall = tau_of(R_DOWN, R_D_UP, cap);
+        gain_rise = R_D_DOWN * (cap + COUPLE_EXTRA) / tau_rise;
+        gain_fall = R_D_UP * (cap + COUPLE_EXTRA) / tau_fall;
         delay_rise = delay_of((AVDD - trip) / tau_rise, 2e5, 14e-9, 2e6, 10e-9);
         delay_fall = delay_of(trip / tau_fall, 8e5, 11e-9, 8e6, 8e-9);
         // node after each swap
-        top = AVDD + (trip - AVDD) * $exp(-delay_rise / tau_rise) + a * AVDD;
-        bottom = trip * $exp(-delay_fall / tau_fall) - a * AVDD;
+        swap = AVDD + (trip - AVDD) * $exp(-delay_rise / tau_rise);
+        d_before = -gain_rise * (swap - AVDD);
+        top = (swap + a * (AVDD - d_before)) / (1.0 + a * gain_fall);
+        swap = trip * $exp(-delay_fall / tau_fall);
+        d_before = AVDD - gain_fall * swap;
+        bottom = (swap - a * d_before + a * gain_rise * AVDD) / (1.0 + a * gain_rise);
         return tau_fall * $ln(top / trip) + delay_fall
              + tau_rise * $ln((AVDD - bottom) / (AVDD - trip)) + delay_rise;
     endfunction
 
+    // from a node parked at ground
     function automatic real first_edge(input real cap);
-        real trip, tau_rise;
+        real trip, a, tau_rise, gain_rise, start;
         trip = TRIP * AVDD;
-        tau_rise = (R_TIMING + R_UP) * (cap + TOTAL_EXTRA);
-        return tau_rise * $ln(AVDD / (AVDD - trip))
+        a = (cap + COUPLE_EXTRA) / (cap + TOTAL_EXTRA);
+        tau_rise = tau_of(R_UP, R_D_DOWN, cap);
+        gain_rise = R_D_DOWN * (cap + COUPLE_EXTRA) / tau_rise;
+        start = a * gain_rise * AVDD / (1.0 + a * gain_rise);
+        return tau_rise * $ln((AVDD - start) / (AVDD - trip))
              + delay_of((AVDD - trip) / tau_rise, 2e5, 14e-9, 2e6, 10e-9);
     endfunction
 
