@@ -983,13 +983,45 @@ delays, so at most about 424 ns at ss. The low capacitive limit splits the
 gap between that and the fastest 5 pF period.
 
 A resistive sensor near a short runs faster than the clock can sample, and
-the counter then reads a steady alias. With the model, a shorted R0 read
-433 periods in 4973 clocks, a mean of 230 ns that looks like 8 kOhm, and a
-21 ns square read 236 periods in 4956 clocks, a mean of 420 ns. Four flops
-clocked by osc_out divide its edges by eight, and their top bit crosses
-into clk through two flops. More than window / 32 of its toggles in a
-window is a mean period under 80 ns, where the short half of a resistive
-period (about 30%) falls under one clock. Both cases above read TOO_FAST.
+the counter then reads a steady alias. In the logic bench a 21 ns square
+on R1 read 236 periods in 4956 clocks, a mean of 420 ns that looks like a
+13 kOhm sensor, and the model with a shorted R0 ran at 15.8 ns and read
+1310 periods in 4990 clocks. Four flops clocked by osc_out divide its edges
+by eight, and their top bit crosses into clk through two flops. More than
+window / 32 of its toggles in a window is a mean period under 80 ns, where
+the short half of a resistive period (about 30%) falls under one clock.
+Both cases read TOO_FAST.
+
+The logic bench runs the sequencer and counter around the real-number model
+with its typical parameters. Where an edge must sit on a given cycle, or a
+rate must pass what the model gives, the bench drives osc_out itself. Its
+expected counts pass the recorded edges through the counter's 20 ns
+sampling. ``signoff sim`` of the bench at tt_1p20V_27C on commit 00148fa
+gave the figures below, and the open capacitive sensor read 282 periods in
+4967 clocks there, 352 ns or 0.57 of the 5 pF period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - count_error_max (5, 10 and 50 pF)
+     - 0 counts
+     - at most 1
+   * - failures (326 checks)
+     - 0
+     - 0
+   * - reset_unknowns (96 cases of rcdc_logic, 12 of rcdc_counter)
+     - 0
+     - 0
+   * - CPU
+     - 3.9 s
+     -
+
+The planted fault range_branch_boundary judges R0 against the capacitive
+limits. On a patched copy of the same commit the bench read failures = 2,
+both at R0 with 8.2 kOhm, which read OUT_OF_RANGE.
 
 The first release after reset came 9985 ns after the reset was released
 (logic bench, first cut). The sleep count released at 500 clock edges
