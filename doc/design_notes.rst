@@ -967,20 +967,20 @@ dfa7e3d.
    * - Branch
      - Valid ends over the corners
      - Limits
-     - Margin
+     - Margin, as a factor
    * - capacitive
      - 522 ns (5 pF, ff) to 3364 ns (50 pF, ss)
      - 470 to 3840 ns
-     - 11% and 14%
+     - 1.11 and 1.14
    * - resistive
      - 233 ns (8.2 kOhm, ff) to 2055 ns (64 kOhm, ss)
      - 200 to 2340 ns
-     - 14% and 14%
+     - 1.17 and 1.14
 
 An open capacitive sensor leaves Cboost alone. From the period equation
 that is 0.55 of the 5 pF period in R times C, or about 0.58 with the loop
 delays, so at most about 424 ns at ss. The low capacitive limit splits the
-gap between that and the fastest 5 pF period.
+gap between that and the fastest 5 pF period, a factor of 1.11 from each.
 
 A resistive sensor near a short runs faster than the clock can sample, and
 the counter then reads a steady alias. In the logic bench a 21 ns square

@@ -68,14 +68,15 @@ module rcdc_sequencer (
     // Capacitive: 5 pF runs at 522 ns (ff) to 734 ns (ss), 50 pF at 2641 ns
     // (ff) to 3364 ns (ss). An open sensor leaves Cboost alone, about 0.55
     // of the 5 pF period in R times C and 0.58 with the loop delays, so at
-    // most about 424 ns (ss). The low limit of 470 ns splits that gap, 11%
-    // below the fastest 5 pF period and 11% above the slowest open period.
-    // The high limit sits 14% above the slowest 50 pF period.
+    // most about 424 ns (ss). The low limit of 470 ns splits that gap, a
+    // factor of 1.11 from the fastest 5 pF period and from the slowest open
+    // period. The high limit is 1.14 times the slowest 50 pF period.
     localparam int CAP_LOW  = 47;
     localparam int CAP_HIGH = 384;
     // Resistive: 8.2 kOhm runs at 233 ns (ff) to 307 ns (ss), 64 kOhm at
-    // 1682 ns (ff) to 2055 ns (ss). The limits sit 14% outside those ends,
-    // 200 ns (about 6.9 kOhm at ff) and 2340 ns (about 73 kOhm at ss).
+    // 1682 ns (ff) to 2055 ns (ss). The limits sit factors of 1.17 and 1.14
+    // outside those ends, 200 ns (about 6.9 kOhm at ff) and 2340 ns (about
+    // 73 kOhm at ss).
     localparam int RES_LOW  = 20;
     localparam int RES_HIGH = 234;
 
