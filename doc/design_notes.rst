@@ -996,7 +996,7 @@ The logic bench runs the sequencer and counter around the real-number model
 with its typical parameters. Where an edge must sit on a given cycle, or a
 rate must pass what the model gives, the bench drives osc_out itself. Its
 expected counts pass the recorded edges through the counter's 20 ns
-sampling. ``signoff sim`` of the bench at tt_1p20V_27C on commit 00148fa
+sampling. ``signoff sim`` of the bench at tt_1p20V_27C on commit e73acca
 gave the figures below, and the open capacitive sensor read 282 periods in
 4967 clocks there, 352 ns or 0.57 of the 5 pF period.
 
@@ -1016,7 +1016,7 @@ gave the figures below, and the open capacitive sensor read 282 periods in
      - 0
      - 0
    * - CPU
-     - 3.9 s
+     - 4.1 s
      -
 
 The planted fault range_branch_boundary judges R0 against the capacitive
