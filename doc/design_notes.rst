@@ -1024,13 +1024,13 @@ limits. On a patched copy of the same commit the bench read failures = 2,
 both at R0 with 8.2 kOhm, which read OUT_OF_RANGE.
 
 The first release after reset came 9985 ns after the reset was released
-(logic bench, first cut). The sleep count released at 500 clock edges
+(the logic bench of commit 1816096 on the sequencer of commit a9bb3ef). The sleep count released at 500 clock edges
 after pd rose, which is exactly 10 us after a conversion, but a reset is
 released between edges. The release now waits 501 edges.
 
 The first range check picked the constant before multiplying and kept all
 16 bits of n_periods, 1,152 generic cells for the sequencer alone in
-Yosys's generic synthesis. A product by each constant, picked after, on 11
+Yosys's generic synthesis (synth -flatten, outside CI). A product by each constant, picked after, on 11
 bits of n_periods gives 889. A window of at most 8191 clocks with 2048
 periods or more has a mean under 4 clocks, out of every range, and reads
 OUT_OF_RANGE.
@@ -1042,6 +1042,7 @@ takes the time of the pd edge it waited for.
 
 The reset test first polled ready every microsecond while the request
 stayed high. A held request starts the next conversion one clock after
-ready rises, so the poll missed it and the run took 38 CPU seconds waiting.
+ready rises, so the poll missed it and the run took 38 CPU seconds waiting
+(a run outside CI).
 The test now drops the request when busy rises and polls each clock, and
 the run takes about 2 CPU seconds.
