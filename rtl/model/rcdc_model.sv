@@ -22,6 +22,9 @@
 // Capacitive branch: C_couple = C + C_couple_extra, C_total = C +
 // C_total_extra, R = the timing resistor. Resistive branch: C_couple and
 // C_total fixed, R = the sensor.
+//
+// For resolution estimates, +trip_noise=VOLTS adds a Gaussian offset of that
+// rms to the trip point, drawn afresh each half from +noise_seed=N.
 
 `timescale 1ns / 1fs
 
@@ -42,6 +45,13 @@ module rcdc_model (
     real cap_couple_extra, cap_total_extra;
     real res_couple, res_total;
     real node_leakage;
+
+    // trip point noise, off unless asked for
+    real trip_noise = 0.0;
+    /* verilator lint_off UNUSEDSIGNAL */
+    int  noise_seed = 1;     // read through $dist_normal
+    /* verilator lint_on UNUSEDSIGNAL */
+    real trip_offset = 0.0;
 
     // C0 to C2 in farads, R0 to R2 in ohms
     real sensor [0:5];
@@ -133,6 +143,11 @@ module rcdc_model (
         end
     endtask
 
+    task automatic load_noise();
+        if (!$value$plusargs("trip_noise=%g", trip_noise)) trip_noise = 0.0;
+        if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 1;
+    endtask
+
     task automatic load_sensors();
         real value;
         for (int index = 0; index < 3; index++) sensor[index] = 10e-12;
@@ -200,6 +215,9 @@ module rcdc_model (
         node_final = node_leakage * (resistance + e_driver) + ((next == RISING) ? avdd : 0.0);
         d_rail = (next == FALLING) ? avdd : 0.0;
         d_gain = (node_tau > 0.0) ? d_driver * cap_couple / node_tau : 0.0;
+        if (trip_noise > 0.0) begin
+            trip_offset = trip_noise * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
+        end
     endtask
 
     // D jumps to its new rail, and the node follows by a times the jump
@@ -231,7 +249,7 @@ module rcdc_model (
     // crossing time of the present half from node at node_time; negative for never
     function automatic real crossing_time();
         real trip;
-        trip = trip_ratio * avdd;
+        trip = trip_ratio * avdd + trip_offset;
         if (half == RISING) begin
             if (node >= trip) return node_time;
             if (node_final <= trip) return -1.0;
@@ -314,6 +332,7 @@ module rcdc_model (
         bit timed_out;
         real wait_s;
         load_parameters();
+        load_noise();
         load_sensors();
         osc_out = 1'b0;
         node = 0.0;
