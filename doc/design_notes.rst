@@ -918,3 +918,100 @@ were ``make convergence`` outside CI, the first on the options of commit
 without KLU are the 0 of 42 sequence starts above, run with the options of
 commit d0f44ff (the same decks, run one at a time, before they joined the
 target) and the section on convergence for the other cases.
+
+Real-number model
+-----------------
+
+The model (``rtl/model/rcdc_model.sv``) runs each half period as the node's
+exponential towards the driven end of its resistor, the loop delay after
+the trip point, and a swap in which D's jump moves the node by a times its
+size. The model bench (``scripts/model.tcl``) characterises the corner from
+four whole-circuit decks in ``benches/model``: an operating point and a DC
+sweep of the open loop for the trip point and the drivers, an AC run with
+the node, D and E on ideal sources for C_total and C_couple of C1 and R1,
+and a release at 50 pF and at 5 pF for the delays at two slopes. It then
+compares the model's period at 10 pF on C1 with a whole-circuit run of four
+edges.
+
+The first cut swapped at D's mid-supply crossing and read 886.53 ns against
+the circuit's 882.01 ns, 0.51% long at tt_1p20V_27C. The node's step was
+2.4% short of a·AVDD. D's driver carries the node's displacement current,
+so D sits 22 mV below its rail just after the swap and the step is smaller,
+and the same current lengthens tau by about a·R_D·C_couple. The bench now
+measures D's drivers (263 and 158 Ohm at typical), and the model solves its
+time constant and each swap with them. That gave 884.32 ns, 0.26% long.
+
+The rest was the swap's time. E passes mid-supply 1.4 to 2.1 ns before D,
+because D's path has one inverter more, and E is what switches the
+resistor's current. The model swaps both at once, at the mean of E's and
+D's times weighted 1 to a, the ratio of the charge each moves onto the
+node. The period error fell to 0.019%.
+
+The trip point was first found by a sweep up and one down. The downward
+sweep found no operating point at its start at ss_1p08V_m40C, where
+ngspice fell back to a transient one. The upward sweep alone is kept, since
+both gave the same point at typical.
+
+In Verilator, $realtime inside an expression rounds to whole time units, so
+edges fell on whole nanoseconds. The model copies $realtime into a real
+first. Icarus could not compare a string in a case statement, so the
+parameter names are matched by an if chain.
+
+The model's first edge after release comes 15 to 16 ns before the
+circuit's, because E rises about 14.5 ns after pd through the gate's level
+shifters, which the model leaves out. The counter discards that edge.
+
+The figures below come from ``signoff sim signoff/rcdc.toml model --corner
+CORNER -j 1 --samples 0`` on commit 71c10d8, one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit period
+     - Model period
+     - period_error_pct
+     - CPU seconds
+   * - tt_1p20V_27C
+     - 882.015 ns
+     - 881.851 ns
+     - 0.0186
+     - 126.3
+   * - ss_1p08V_m40C
+     - 1027.970 ns
+     - 1027.793 ns
+     - 0.0173
+     - 149.1
+   * - ff_1p32V_125C
+     - 758.915 ns
+     - 759.351 ns
+     - 0.0575
+     - 98.5
+
+With the typical parameters and the counter in 100 us windows the model
+reads 111 periods in 4895 clocks at 10 pF, the counts of the convert row at
+typical.
+
+Away from the row's 10 pF the typical parameters were checked against the
+model bench's reference deck run by hand on the cells of its tt run, four
+edges each, with trtol=1 on R1. At 50 pF the model gives 2978.19 ns against
+2978.48 ns (-0.010%), at 64 kOhm 1865.01 ns against 1864.12 ns (+0.048%),
+and at 8.2 kOhm 265.47 ns against 266.61 ns (-0.43%). Delays characterised
+on R1 as well, at 64 and 8.2 kOhm, gave +0.007% and -0.52% for 60 CPU
+seconds more a corner and were not kept. The shortfall at 8.2 kOhm, where
+D's driver adds about 2% to tau, is not explained yet.
+
+The resolution bench (``scripts/model_resolution.tcl``) is an estimate. A
+``.noise`` run of the open loop at the trip point gives the node's own noise,
+15.3 uV rms against 15.4 uV of kT/C_total, which shows that the rppd timing
+resistor makes noise, and the comparator's and vref's noise, 199 uV rms
+referred to the input from the second stage's output over 10 kHz to
+10 GHz. The model then runs 256 conversions at 10 pF with both as a Gaussian
+trip point offset drawn afresh each half, each release at a drawn point
+within a clock cycle, and the counter reading each window. The rms error of
+the reading is 1.60 fF against the stretch limit of 2 fF (``signoff sim
+signoff/rcdc.toml resolution --corner tt_1p20V_27C`` on commit 71c10d8, 14.8
+CPU seconds). Quantization alone is about 1.4 fF. The trip point offset is
+taken as independent from one half to the next, which holds for the
+comparator and vref, whose noise is far wider than a period, but only
+roughly for the node's, whose bandwidth is about 1/(2 pi tau).

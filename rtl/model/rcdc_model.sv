@@ -1,30 +1,8 @@
 // Real-number model of the oscillator core for logic benches. The picked
 // branch's node decays exponentially towards the driven end of its resistor,
 // keeps going through the trip point for the loop delay, and then steps by
-// about a·AVDD as D and E swap. Every value comes from the characterisation
-// of one corner (+model_params=PATH), and the sensors from +sensor0= to
-// +sensor5= or set_sensor.
-//
-// One half period, with V_inf the node's asymptote and tau its time constant:
-//   tau_0         (R + R_E) C_total, R_E = R_up in the rising half, R_dn in the falling
-//   tau           tau_0 / 2 + sqrt(tau_0^2 / 4 + R_D C_couple^2 (R + R_E)),
-//                 about tau_0 + a R_D C_couple, R_D being D's driver
-//   V_inf         AVDD + I_leak (R + R_up) rising, I_leak (R + R_dn) falling
-//   node          v(t) = V_inf + (v0 - V_inf) exp(-(t - t0) / tau)
-//   crossing      t_x = t0 + tau ln((V_inf - v0) / (V_inf - x AVDD))
-//   slope there   s = |V_inf - x AVDD| / tau
-//   loop delay    d = d_low + (d_high - d_low) ln(s / s_low) / ln(s_high / s_low)
-//   swap          at t_x + d the node moves by a times D's jump
-// with a = C_couple / C_total. D's driver carries the node's displacement
-// current, so D sits off its rail by R_D C_couple dv/dt:
-//   D = rail - R_D C_couple (v - V_inf) / tau
-// and the swap solves v' = v + a (D'(v') - D(v)) for the node after it.
-// Capacitive branch: C_couple = C + C_couple_extra, C_total = C +
-// C_total_extra, R = the timing resistor. Resistive branch: C_couple and
-// C_total fixed, R = the sensor.
-//
-// For resolution estimates, +trip_noise=VOLTS adds a Gaussian offset of that
-// rms to the trip point, drawn afresh each half from +noise_seed=N.
+// about a·AVDD as D and E swap, with every value from the characterisation
+// of one corner.
 
 `timescale 1ns / 1fs
 
@@ -33,6 +11,25 @@ module rcdc_model (
     input  logic [2:0] sel,
     output logic       osc_out
 );
+
+    // One half period, with V_inf the node's asymptote and tau its time constant:
+    //   tau_0         (R + R_E) C_total, R_E = R_up in the rising half, R_dn in the falling
+    //   tau           tau_0 / 2 + sqrt(tau_0^2 / 4 + R_D C_couple^2 (R + R_E)),
+    //                 about tau_0 + a R_D C_couple, R_D being D's driver
+    //   V_inf         AVDD + I_leak (R + R_up) rising, I_leak (R + R_dn) falling
+    //   node          v(t) = V_inf + (v0 - V_inf) exp(-(t - t0) / tau)
+    //   crossing      t_x = t0 + tau ln((V_inf - v0) / (V_inf - x AVDD))
+    //   slope there   s = |V_inf - x AVDD| / tau
+    //   loop delay    d = d_low + (d_high - d_low) ln(s / s_low) / ln(s_high / s_low),
+    //                 characterised on a capacitive branch and used on both kinds
+    //   swap          at t_x + d the node moves by a times D's jump
+    // with a = C_couple / C_total. D's driver carries the node's displacement
+    // current, so D sits off its rail by R_D C_couple dv/dt:
+    //   D = rail - R_D C_couple (v - V_inf) / tau
+    // and the swap solves v' = v + a (D'(v') - D(v)) for the node after it.
+    // Capacitive branch: C_couple = C + C_couple_extra, C_total = C +
+    // C_total_extra, R = the timing resistor. Resistive branch: C_couple and
+    // C_total fixed, R = the sensor.
 
     // characterised parameters, SI units
     real avdd;
@@ -46,7 +43,9 @@ module rcdc_model (
     real res_couple, res_total;
     real node_leakage;
 
-    // trip point noise, off unless asked for
+    // trip point noise for resolution estimates, off unless asked for: a
+    // Gaussian offset of +trip_noise=VOLTS rms drawn afresh each half from
+    // +noise_seed=N
     real trip_noise = 0.0;
     /* verilator lint_off UNUSEDSIGNAL */
     int  noise_seed = 1;     // read through $dist_normal
@@ -68,7 +67,8 @@ module rcdc_model (
         ->sensor_changed;
     endtask
 
-    // parameter file
+    // parameter file named by +model_params=PATH, a name and a value in SI
+    // units a line, # for comments
 
     function automatic string without_comment(input string line);
         for (int i = 0; i < line.len(); i++) begin
@@ -148,6 +148,7 @@ module rcdc_model (
         if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 1;
     endtask
 
+    // +sensor0= to +sensor5=, or set_sensor from the bench
     task automatic load_sensors();
         real value;
         for (int index = 0; index < 3; index++) sensor[index] = 10e-12;

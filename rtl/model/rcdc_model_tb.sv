@@ -19,6 +19,7 @@ module rcdc_model_tb;
     localparam real R_TIMING = 20e3, R_UP = 110.0, R_DOWN = 55.0;
     localparam real R_D_UP = 250.0, R_D_DOWN = 160.0;
     localparam real COUPLE_EXTRA = 5.2e-12, TOTAL_EXTRA = 7.55e-12;
+    localparam real RES_COUPLE = 9.8e-12, RES_TOTAL = 12.4e-12;
 
     int passed = 0;
     int failed = 0;
@@ -32,10 +33,9 @@ module rcdc_model_tb;
         end
     endtask
 
-    // edges
+    // edges; $realtime copied first: Verilator rounds it inside an expression
     int edges = 0;
     real edge_times [$];
-    // $realtime copied first: Verilator rounds it inside an expression
     real edge_ns;
     always @(posedge osc_out) begin
         edges++;
@@ -48,26 +48,49 @@ module rcdc_model_tb;
         return delay_low + (delay_high - delay_low) * $ln(slope / slope_low) / $ln(slope_high / slope_low);
     endfunction
 
+    // the branch under test: R, C_couple, C_total
+    real b_resistance, b_couple, b_total;
+
+    task automatic capacitive(input real cap);
+        b_resistance = R_TIMING;
+        b_couple = cap + COUPLE_EXTRA;
+        b_total = cap + TOTAL_EXTRA;
+    endtask
+
+    task automatic resistor(input real ohm);
+        b_resistance = ohm;
+        b_couple = RES_COUPLE;
+        b_total = RES_TOTAL;
+    endtask
+
     // time constant of a half with D's driver
-    function automatic real tau_of(input real r_e, input real r_d, input real cap);
+    function automatic real tau_of(input real r_e, input real r_d);
         real tau_0;
-        tau_0 = (R_TIMING + r_e) * (cap + TOTAL_EXTRA);
-        return tau_0 / 2.0 + $sqrt(tau_0 * tau_0 / 4.0
-                                   + r_d * (cap + COUPLE_EXTRA) ** 2 * (R_TIMING + r_e));
+        tau_0 = (b_resistance + r_e) * b_total;
+        return tau_0 / 2.0 + $sqrt(tau_0 * tau_0 / 4.0 + r_d * b_couple ** 2 * (b_resistance + r_e));
+    endfunction
+
+    // the same delays on both kinds of branch
+    function automatic real rise_delay(input real slope);
+        return delay_of(slope, 2e5, 14e-9, 2e6, 10e-9);
+    endfunction
+
+    function automatic real fall_delay(input real slope);
+        return delay_of(slope, 8e5, 11e-9, 8e6, 8e-9);
     endfunction
 
     // steady state of the equations in closed form, no leakage
-    function automatic real settled_period(input real cap);
+    function automatic real settled_period();
         real trip, a, tau_rise, tau_fall, delay_rise, delay_fall, gain_rise, gain_fall;
         real swap, d_before, top, bottom;
         trip = TRIP * AVDD;
-        a = (cap + COUPLE_EXTRA) / (cap + TOTAL_EXTRA);
-        tau_rise = tau_of(R_UP, R_D_DOWN, cap);
-        tau_fall = tau_of(R_DOWN, R_D_UP, cap);
-        gain_rise = R_D_DOWN * (cap + COUPLE_EXTRA) / tau_rise;
-        gain_fall = R_D_UP * (cap + COUPLE_EXTRA) / tau_fall;
-        delay_rise = delay_of((AVDD - trip) / tau_rise, 2e5, 14e-9, 2e6, 10e-9);
-        delay_fall = delay_of(trip / tau_fall, 8e5, 11e-9, 8e6, 8e-9);
+        a = b_couple / b_total;
+        tau_rise = tau_of(R_UP, R_D_DOWN);
+        tau_fall = tau_of(R_DOWN, R_D_UP);
+        gain_rise = R_D_DOWN * b_couple / tau_rise;
+        gain_fall = R_D_UP * b_couple / tau_fall;
+        delay_rise = rise_delay((AVDD - trip) / tau_rise);
+        delay_fall = fall_delay(trip / tau_fall);
         // node after each swap
         swap = AVDD + (trip - AVDD) * $exp(-delay_rise / tau_rise);
         d_before = -gain_rise * (swap - AVDD);
@@ -80,18 +103,29 @@ module rcdc_model_tb;
     endfunction
 
     // from a node parked at ground
-    function automatic real first_edge(input real cap);
+    function automatic real first_edge();
         real trip, a, tau_rise, gain_rise, start;
         trip = TRIP * AVDD;
-        a = (cap + COUPLE_EXTRA) / (cap + TOTAL_EXTRA);
-        tau_rise = tau_of(R_UP, R_D_DOWN, cap);
-        gain_rise = R_D_DOWN * (cap + COUPLE_EXTRA) / tau_rise;
+        a = b_couple / b_total;
+        tau_rise = tau_of(R_UP, R_D_DOWN);
+        gain_rise = R_D_DOWN * b_couple / tau_rise;
         start = a * gain_rise * AVDD / (1.0 + a * gain_rise);
-        return tau_rise * $ln((AVDD - start) / (AVDD - trip))
-             + delay_of((AVDD - trip) / tau_rise, 2e5, 14e-9, 2e6, 10e-9);
+        return tau_rise * $ln((AVDD - start) / (AVDD - trip)) + rise_delay((AVDD - trip) / tau_rise);
     endfunction
 
-    real release_time, expected, measured, worst;
+    // worst settled period from the third edge on, against the closed form
+    function automatic real worst_period_error(input real expected);
+        real worst, measured;
+        worst = 0.0;
+        for (int index = 2; index < edge_times.size(); index++) begin
+            measured = edge_times[index] - edge_times[index - 1];
+            if (measured - expected > worst) worst = measured - expected;
+            if (expected - measured > worst) worst = expected - measured;
+        end
+        return worst;
+    endfunction
+
+    real release_time, expected, measured;
     int count;
 
     initial begin
@@ -105,20 +139,33 @@ module rcdc_model_tb;
         pd = 1'b0;
         #8000;
         check(edge_times.size() >= 7, "edges after release at 10 pF");
-        expected = first_edge(10e-12);
+        capacitive(10e-12);
+        expected = first_edge();
         measured = edge_times[0] - release_time;
         check(measured > expected - 1e-12 && measured < expected + 1e-12,
               $sformatf("first edge %.4f ns after release, %.4f ns expected", measured * 1e9, expected * 1e9));
-        expected = settled_period(10e-12);
-        worst = 0.0;
-        for (int index = 2; index < edge_times.size(); index++) begin
-            measured = edge_times[index] - edge_times[index - 1];
-            if (measured - expected > worst) worst = measured - expected;
-            if (expected - measured > worst) worst = expected - measured;
-        end
-        check(worst < 1e-6 * expected,
-              $sformatf("period %.4f ns within 1 ppm of %.4f ns", measured * 1e9, expected * 1e9));
-        $display("period at 10 pF = %.4f ns, expected %.4f ns", measured * 1e9, expected * 1e9);
+        expected = settled_period();
+        check(worst_period_error(expected) < 1e-6 * expected,
+              $sformatf("period at 10 pF within 1 ppm of %.4f ns", expected * 1e9));
+        $display("period at 10 pF = %.4f ns, expected %.4f ns",
+                 (edge_times[edge_times.size() - 1] - edge_times[edge_times.size() - 2]) * 1e9, expected * 1e9);
+
+        // 20 kOhm on R0
+        pd = 1'b1;
+        #20000;
+        sel = 3'd3;
+        #100;
+        edge_times.delete();
+        pd = 1'b0;
+        #6000;
+        check(edge_times.size() >= 7, "edges after release at 20 kOhm");
+        resistor(20e3);
+        expected = settled_period();
+        check(worst_period_error(expected) < 1e-6 * expected,
+              $sformatf("period at 20 kOhm within 1 ppm of %.4f ns", expected * 1e9));
+        $display("period at 20 kOhm = %.4f ns, expected %.4f ns",
+                 (edge_times[edge_times.size() - 1] - edge_times[edge_times.size() - 2]) * 1e9, expected * 1e9);
+        sel = 3'd1;
 
         // power-down again
         pd = 1'b1;
