@@ -996,10 +996,15 @@ Away from the row's 10 pF the typical parameters were checked against the
 model bench's reference deck run by hand on the cells of its tt run, four
 edges each, with trtol=1 on R1. At 50 pF the model gives 2978.19 ns against
 2978.48 ns (-0.010%), at 64 kOhm 1865.01 ns against 1864.12 ns (+0.048%),
-and at 8.2 kOhm 265.47 ns against 266.61 ns (-0.43%). Delays characterised
-on R1 as well, at 64 and 8.2 kOhm, gave +0.007% and -0.52% for 60 CPU
-seconds more a corner and were not kept. The shortfall at 8.2 kOhm, where
-D's driver adds about 2% to tau, is not explained yet.
+and at 8.2 kOhm 265.47 ns against 266.61 ns (-0.43%). At 8.2 kOhm the
+settled loop delays are 12.45 ns rising and 10.55 ns falling at D, and the
+line through the capacitive slopes, extended 2.4 times beyond them, gives
+about 0.6 and 0.3 ns less, so the delay flattens there. Delays taken on R1
+as well from the release runs, at 64 and 8.2 kOhm, gave +0.007% and -0.52%
+for 60 CPU seconds more a corner and were not kept. Their first crossings
+at 8.2 kOhm come 160 ns after release, while vref still settles, and read
+0.7 and 0.3 ns short of the settled delays. A settled high-slope point on R1
+would need a further period of its run.
 
 The resolution bench (``scripts/model_resolution.tcl``) is an estimate. A
 ``.noise`` run of the open loop at the trip point gives the node's own noise,
