@@ -1,0 +1,33 @@
+# Constraints of the logic, read by the flow at every step and by its
+# timing at each corner
+
+source /opt/signoff/sdc.tcl
+
+set clk_period 20.0
+create_clock -name clk -period $clk_period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# host ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# 5% derate, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# The host's registers run on the same 50 MHz clock, counted from the
+# mean arrival at this block's registers.
+set host_inputs [get_ports {rst_n pd window_cycles[*]}]
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max 4.0 $host_inputs
+set_input_delay {*}$outside -min 0.2 $host_inputs
+set_output_delay {*}$outside -max 4.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# osc_out is asynchronous to clk and enters through the counter's
+# synchroniser, so only its wire to the first stage is bounded
+set_input_delay {*}$outside 0.0 [get_ports osc_out]
+set_max_delay -ignore_clock_latency -from [get_ports osc_out] 2.0
+set_false_path -hold -from [get_ports osc_out]
