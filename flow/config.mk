@@ -2,9 +2,9 @@
 
 FLOW_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 
-export DESIGN_NAME = rcdc_counter
+export DESIGN_NAME = rcdc_logic
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(FLOW_ROOT)/rtl/rcdc_counter.sv
+export VERILOG_FILES = $(addprefix $(FLOW_ROOT)/rtl/,rcdc_counter.sv rcdc_sequencer.sv rcdc_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs

@@ -13,6 +13,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file join $root build flow]
 }
 file mkdir $work
+# Yosys keeps its history under XDG_STATE_HOME
+set env(XDG_STATE_HOME) [file join $work state]
 set cores [expr {[info exists env(FLOW_CORES)] ? $env(FLOW_CORES) : 2}]
 
 proc fail {message} {
