@@ -22,6 +22,14 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl
 
+# A Metal3 pin on the left or right edge sits 0.2 um from the via stack
+# that joins a rail to the TopMetal1 ring, and detailed routing took about
+# 130 CPU s to clear that one spacing violation.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+# a site of padding each side for pin access, a third less routing CPU
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
