@@ -1046,3 +1046,55 @@ ready rises, so the poll missed it and the run took 38 CPU seconds waiting
 (a run outside CI).
 The test now drops the request when busy rises and polls each clock, and
 the run takes about 2 CPU seconds.
+
+Logic through OpenROAD
+----------------------
+
+``make flow`` and the ``flow`` bench run rcdc_logic through the kit's stock
+ORFS flow on ihp-sg13g2, from synthesis to detailed routing, with the slow
+and fast Liberty corners repaired together and 0.1 ns of hold margin. The
+routed wires are then extracted with the flow's OpenRCX rules, and each
+corner is timed in its own session with a 5% derate, early and late. The
+bench reports the worst setup and hold slack over both corners and the
+violations in the detailed router's report.
+
+===================================================== ==========================================================
+Ports and clocks                                      Constraint
+===================================================== ==========================================================
+clk                                                   50 MHz clock
+osc_out                                               clock osc of 2 ns, asynchronous to clk
+osc to clk (both synchronisers)                       at most 2 ns without clock latency, no hold check
+rst_n, request, branch, power_down, window_cycles     input delay 0.2 to 4.0 ns from the mean register clock
+every output, pd and sel included                     output delay 0 to 4.0 ns from the mean register clock
+rst_n to the edge divider                             false path, released while pd holds osc_out still
+===================================================== ==========================================================
+
+The port delays count from the mean clock arrival at the registers, so
+they are set again once the tree is built and timing is repaired after
+it. Pins sit on the top and bottom edges only, and every cell has a site
+of padding on each side.
+
+================================ ============================================
+Figure                           Value
+================================ ============================================
+worst setup slack                1.043 ns (slow, the edge divider at 2 ns)
+worst setup slack on clk         12.985 ns (slow)
+worst hold slack                 0.112 ns (fast, synchroniser flop to flop)
+detailed-routing violations      0
+standard cells (no fillers)      2,182 in 27,773 um2, 163 registers
+die                              300 um by 300 um
+CPU seconds                      338, of which 251 in detailed routing
+================================ ============================================
+
+The figures come from ``signoff sim signoff/rcdc.toml flow --corner
+tt_1p20V_27C -j 1 --samples 0`` on commit 407be8e.
+
+The first run of rcdc_logic (``make flow`` on commit ae7a418) took 590 CPU
+seconds, 486 of them in detailed routing. One Metal3 spacing violation
+between the clk pin and VDD at the left edge stayed from the fourth to the
+fourteenth iteration and cost about 130 of them. The pin placer had put
+Metal3 pins on the left and right edges, where the via stack that joins
+each rail to the TopMetal1 ring ends 0.2 um from the pin, under the
+spacing of 0.21 um. With pins on the top and bottom edges only the
+violation is gone, and the site of padding cut the first routing
+iterations by about a third.
