@@ -1078,7 +1078,7 @@ of padding on each side.
 Figure                           Value
 ================================ ============================================
 worst setup slack                1.043 ns (slow, the edge divider at 2 ns)
-worst setup slack on clk         12.985 ns (slow)
+worst setup slack on clk         12.892 ns (slow)
 worst hold slack                 0.112 ns (fast, synchroniser flop to flop)
 detailed-routing violations      0
 standard cells (no fillers)      2,182 in 27,773 um2, 163 registers
