@@ -1,10 +1,9 @@
-# The logic through the kit's stock ORFS flow, then timing at the slow and the
-# fast corner one at a time on the routed parasitics. Works in SIGNOFF_DIR
-# under sign-off, else in the folder given, else in build/flow.
+# The logic's stock ORFS flow and its timing on the routed parasitics
 
 source [file join [file dirname [info script]] .. scripts cpu_children.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# work folder: SIGNOFF_DIR, the argument, or build/flow
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $env(SIGNOFF_DIR)]
 } elseif {$argc > 0} {

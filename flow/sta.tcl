@@ -1,5 +1,4 @@
-# Timing of the routed logic at one corner, run by flow.tcl in openroad with
-# FLOW_CORNER, FLOW_LIBERTY, FLOW_ODB, FLOW_SDC, FLOW_RCX_RULES and FLOW_WORK
+# routed logic at one corner, from flow.tcl
 
 set corner $env(FLOW_CORNER)
 read_liberty $env(FLOW_LIBERTY)
@@ -18,7 +17,6 @@ read_sdc $env(FLOW_SDC)
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# every endpoint timed
 # every endpoint timed; check_setup returns 1 when clean
 if {![check_setup -verbose]} { error "check_setup found problems at $corner" }
 
