@@ -46,7 +46,7 @@ signoff: build
 	for config in $(SIGNOFF_CONFIGS); do tail -1 build/signoff/$$config.log; done; \
 	exit $$status
 
-test: build tcl-test counter-test signoff
+test: build tcl-test counter-test model-test signoff
 
 # block characterisation and logic targets, one fragment a block group
 include $(wildcard char/*.mk rtl/*.mk layout/*.mk)

@@ -17,9 +17,9 @@ foreach celsius -40 27 125
     reset
     * the bench sets its own temperatures, after reset
     option temp=$celsius
-    * four edges, for the period e3 to e4
-    let needed_edges = 4
-    let first_stop = 100e-9 + 3.67 * (52.4e-9 * $picofarad + 350e-9)
+    * three edges, for the period e2 to e3
+    let needed_edges = 3
+    let first_stop = 100e-9 + 2.67 * (52.4e-9 * $picofarad + 350e-9)
 .include benches/include/until_edges.spice
     set label = $celsius
     if $celsius < 0

@@ -8,29 +8,28 @@
 set num_threads=1
 save v(osc_out) v(pd_host)
 
-* Each release runs to six edges, because the settled period is the mean
-* of e4 to e6.
-let needed_edges = 6
+* Each release runs to five edges, and the settled period is e4 to e5.
+let needed_edges = 5
 
 * C1 at 5 pF
 alterparam code = 1
 alterparam c1 = 5p
 reset
-let first_stop = 100e-9 + 5.67 * (52.4e-9 * 5 + 350e-9)
+let first_stop = 100e-9 + 4.67 * (52.4e-9 * 5 + 350e-9)
 .include benches/include/until_edges.spice
 wrdata wake_c5.txt v(osc_out) v(pd_host)
 
 * C1 at 50 pF
 alterparam c1 = 50p
 reset
-let first_stop = 100e-9 + 5.67 * (52.4e-9 * 50 + 350e-9)
+let first_stop = 100e-9 + 4.67 * (52.4e-9 * 50 + 350e-9)
 .include benches/include/until_edges.spice
 wrdata wake_c50.txt v(osc_out) v(pd_host)
 
 * R1 at 8.2 kOhm, where the first counted period comes soonest
 alterparam code = 4
 reset
-let first_stop = 100e-9 + 5.67 * (31.4e-9 * 8.2 + 50e-9)
+let first_stop = 100e-9 + 4.67 * (31.4e-9 * 8.2 + 50e-9)
 .include benches/include/until_edges.spice
 wrdata wake_r8.2.txt v(osc_out) v(pd_host)
 

@@ -1,0 +1,413 @@
+RC-to-digital converter macro
+=============================
+
+Description
+-----------
+
+The macro converts one of three capacitive sensors (5 to 50 pF) or three
+resistive sensors (8.2 to 64 kOhm) to the period of a swing-boosted
+relaxation oscillator, in IHP SG13G2. A reciprocal counter in the logic
+measures that period against a 50 MHz clock over a 100 us window, and a
+sequencer around it powers the macro up for each conversion and reports a
+status for a bad sensor. The period is linear in the sensor within 0.5% of
+reading over each range. Between conversions the macro sleeps with every
+branch parked low.
+
+.. code-block:: text
+
+    pins                 per branch (x6)                               shared
+    cdrvK --+------------------------------ D <-[drive_pair]<- en_K, cmp
+            | Csensor   Cboost 5p (capacitive branches)           |
+    csnsK --+-- boosted node --[clamp]--[sense]-> cmp_K --> [mux6] -> cmp --+
+            +--[rztc 20k]-- E <-[drive_pair]          ^          ^           |
+    rdrvK --- E (resistive: sensor R from E to node,  vref     pick[5:0]   [outbuf] -> osc_out
+    rsnsK --- node; Cint 2 x 5p from D to node)      [gate] <- pd, sel[2:0]
+
+    host <-> [rcdc_logic: sequencer, counter] -> pd, sel[2:0];  osc_out -> counter
+
+Each branch owns its boosted node, its comparator and its drive pair. When
+the node is above the trip point the picked branch drives D high and E low.
+The step on D couples through the timing capacitor and lifts the node, which
+then decays through the timing resistor until it crosses the trip point and
+the drivers swap. The period is close to
+
+.. code-block:: text
+
+    T = R C_total [ln(1 + a/x) + ln(1 + a/(1 - x))] + t_falling + t_rising
+    a = C_couple / C_total,  x = 0.8
+
+where C_couple is the capacitance that D drives onto the node and C_total
+adds the pad, the neighbouring pin and the node's own capacitance. On a
+capacitive branch R is the 20 kOhm timing resistor and the sensor sits in
+both capacitances. On a resistive branch the sensor is R and a 10 pF Cint
+couples D to the node.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - avdd, avss
+     - supply
+     - analog supply
+   * - dvdd
+     - supply
+     - supply of the output buffer, the logic's supply
+   * - pd
+     - input, DVDD
+     - high for power-down
+   * - sel2, sel1, sel0
+     - input, DVDD
+     - 0 to 2 pick C0 to C2, 3 to 5 pick R0 to R2, 6 and 7 pick nothing.
+       Change only while pd is high.
+   * - osc_out
+     - output, DVDD
+     - rises when the node rises through the trip point, low in power-down
+   * - cdrv0 to cdrv2, csns0 to csns2
+     - analog
+     - capacitive sensor between its drive and sense pins
+   * - rdrv0 to rdrv2, rsns0 to rsns2
+     - analog
+     - resistive sensor between its drive and sense pins
+
+The sensor pins are ordered cdrv0 csns0 cdrv1 csns1 cdrv2 csns2 rdrv0 rsns0
+rdrv1 rsns1 rdrv2 rsns2 avss, so that every sense pin sits between its own
+drive pin and a drive pin that a parked driver holds low.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - AVDD, DVDD
+     - 1.08
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 125
+     - C
+   * - Capacitive sensor
+     - 5
+     - 50
+     - pF
+   * - Resistive sensor
+     - 8.2
+     - 64
+     - kOhm
+   * - Pad and trace capacitance a pin, to ground
+     -
+     - 4
+     - pF
+   * - Capacitance between neighbouring pins
+     -
+     - 0.2
+     - pF
+   * - Conversion clock
+     -
+     - 50
+     - MHz
+
+The benches hold 2 pF of pad and trace on every pin and 0.2 pF between
+neighbours. The largest pad capacitance comes from the datasheet runs
+described below.
+
+Electrical characteristics
+--------------------------
+
+Each figure is from ``signoff run signoff/rcdc.toml`` within ``.ci/run`` on
+a clean clone of commit CIRUN, on 2026-12-23, unless another run is named.
+"Extracted" marks a run in which the six drawn leaves are simulated from
+their reduced extraction, while the gate, clamp, bias and output buffer are
+schematics and the wires between leaves are estimated loads. "Schematic"
+marks a run on schematics alone and "model" a run of the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 14 14 14 14
+
+   * - Characteristic
+     - Limit
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_125C
+     - Kind
+   * - Capacitive linearity, worst residual of reading, 5 to 50 pF
+     - 0.5%
+     - CAPTT
+     - CAPSS
+     - CAPFF
+     - extracted
+   * - The same, six mismatch samples
+     - 0.5%
+     - CAPSAMPLES
+     -
+     -
+     - extracted
+   * - Resistive linearity, worst residual of reading, 8.2 to 64 kOhm
+     - 0.5%
+     - RESTT
+     - RESSS
+     - RESFF
+     - extracted
+   * - Crosstalk, period shift at 10 pF as both other capacitive branches
+       go from open to 50 pF
+     - 0.3%
+     - XTT
+     - XSS
+     - XFF
+     - extracted
+   * - Conversion count error at 10 pF, 100 us
+     - 1 count
+     - CONVTT
+     - CONVSS
+     - CONVFF
+     - extracted
+   * - Six-branch sequence, worst count error
+     - 1 count
+     - SEQTT
+     -
+     -
+     - extracted
+   * - Model against transistors, period at 10 pF
+     - 0.5%
+     - MODTT
+     - MODSS
+     - MODFF
+     - model and extracted
+   * - Capacitive gain drift, larger half-range slope
+     - 100 ppm/C (stretch)
+     - DRIFT
+     -
+     -
+     - extracted
+
+Transfer function
+-----------------
+
+The period is a straight line in the sensor, with an offset that a later
+production trim removes. The table gives the least-squares line of
+cap_linearity and res_linearity at each corner (extracted, same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Branch C1 and R1
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_125C
+   * - Capacitive gain, ns/pF
+     - CGTT
+     - CGSS
+     - CGFF
+   * - Capacitive offset, ns
+     - COTT
+     - COSS
+     - COFF
+   * - Resistive gain, ns/kOhm
+     - RGTT
+     - RGSS
+     - RGFF
+   * - Resistive offset, ns
+     - ROTT
+     - ROSS
+     - ROFF
+
+Every branch was measured at two points at typical (``make char-branches``,
+schematic, two periods from e2). The capacitive branches give 52.390 ns/pF
+with offsets of 348.0, 348.2 and 348.2 ns for C0, C1 and C2, and the
+resistive branches 28.542 ns/kOhm with offsets of 23.8, 23.8 and 23.9 ns
+for R0, R1 and R2. These two-point offsets differ from the least-squares
+ones above, because the line through 10 and 50 pF sits above the ends of
+the range.
+
+.. image:: figures/cap_linearity.png
+   :alt: Period and residual against C1 at the three corners
+
+.. image:: figures/res_linearity.png
+   :alt: Period and residual against R1 at the three corners
+
+Sensitivities
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 20 28
+
+   * - Sensitivity
+     - Value
+     - Run
+   * - Period against AVDD at 10 pF, typical
+     - -1.86%/V
+     - ``make char-supply_leak``, schematic
+   * - Period shift from a 10 MOhm leak across a 10 pF sensor
+     - +0.19%
+     - ``make char-supply_leak``, schematic
+   * - Period shift from a 1 MOhm leak across a 10 pF sensor
+     - +1.97%
+     - ``make char-supply_leak``, schematic
+   * - Capacitive residual with 4 pF of pad and trace a pin
+     - 0.40% (tt), 0.44% (ff)
+     - ``make char-pad_cap``, schematic
+   * - Capacitive residual with 6 pF of pad and trace a pin
+     - 0.71% (tt)
+     - ``make char-pad_cap``, schematic
+   * - Capacitive gain drift, -40 to 27 C
+     - DRIFTCOLD ppm/C
+     - gain_drift, extracted
+   * - Capacitive gain drift, 27 to 125 C
+     - DRIFTHOT ppm/C
+     - gain_drift, extracted
+
+The trip point is a ratio of AVDD, so the supply moves the period only
+through the loop delay and the drivers. A leak across a capacitive sensor
+adds a parallel path to the timing resistor, and so shortens the node's
+decay towards its driven end. The capacitive linearity holds with up to
+4 pF of pad and trace on every pin, and misses at 6 pF. The resistive
+branch's a is fixed, so pad capacitance adds to its offset and gain only.
+
+Power and sleep
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Characteristic
+     - Limit
+     - Figure
+     - Condition
+   * - AVDD current, converting 10 pF
+     - 200 uA
+     - POWER
+     - tt_1p20V_27C
+   * - AVDD current in power-down
+     - 2 uA
+     - SLEEP
+     - ff_1p32V_125C
+
+In power-down every enable is low, the comparators, the reference and the
+drivers' header are off, and both ends of every branch sit low, so each node
+settles to ground within 10 us.
+
+Wake-up
+-------
+
+On release E rises at once, which is the first transition, and the node
+crosses the trip point after about 0.7 of a settled period. From that first
+rising edge of osc_out (e1) the loop is in its steady state. The counter
+discards e1 to e2 and counts from e2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Release (5 pF, 50 pF, 8.2 kOhm)
+     - Limit
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_125C
+   * - First counted period against the settled one
+     - 0.5%
+     - WAKETT
+     - WAKESS
+     - WAKEFF
+   * - First edge after release, in settled periods
+     - 1
+     - STARTTT
+     - STARTSS
+     - STARTFF
+
+The reference settles in 74 to 162 ns after release with the six sense cells
+as its load (``make char-gate``, schematic), slower than the 20 ns of its
+budget. The first counted period starts about a period after release, so
+the wake-up row above carries what this costs.
+
+Clamp
+-----
+
+Each boosted node has five p+/n-well junctions up to AVDD, each in its own
+well, and three n+/p-well junctions down to AVSS. The two inner lower ones
+sit each in an isolated p-well whose deep n-well is on AVDD, and the bottom
+one is n+ in the substrate, so nothing on the node touches the substrate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Rating at ff_1p32V_125C (``make char-clamp``, schematic)
+     - Budget
+     - Figure
+   * - Node swing swept
+     -
+     - -0.25 to 2.4 V
+   * - Largest forward voltage of a lower junction
+     - 0.22 V
+     - 0.138 V
+   * - Node current at the bottom of the swing
+     - 1 nA
+     - 3.4 pA
+   * - Node current at the top of the swing
+     -
+     - 0.98 nA
+   * - Clamp capacitance on the node
+     - 60 fF
+     - 1.19 fF
+   * - Period shift at 64 kOhm from the upper stack
+     - 0.1%
+     - -0.058%
+
+The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
+holds the node within this swing and is not ESD protection; the sensor pins
+need the pad ring's own. At typical and slow corners the isolated wells carry
+femtoamperes, below what the simulator resolves, so the lower junctions'
+voltages there are not figures. The npn beta of the isolated wells is an
+estimate.
+
+Model
+-----
+
+MODEL
+
+Logic
+-----
+
+LOGIC
+
+Departures from the usual form
+------------------------------
+
+The usual swing-boosted oscillator trips at VDD/2 with an inverter, times
+with a plain resistor and protects its node with a few diodes. This macro
+departs from that in four places.
+
+- Trip at 0.8 of AVDD. The node may face only sg13_hv gates, whose
+  thresholds add to more than the supply, so an hv inverter at VDD/2
+  switches in weak inversion and its overshoot bends the period by 1.5 to
+  4.6%. An hv nmos pair against a resistor ratio of 0.8 stays in moderate
+  inversion at the slow cold corner, and the ratio cancels AVDD and the
+  thresholds.
+- Cboost. Pad and trace capacitance make a = C/(C + C_p) fall at small C,
+  which bends the capacitive line to a worst residual of 0.8 to 1.15%. A
+  5 pF MIM capacitor beside each capacitive sensor, driven by the same D,
+  lifts the smallest C_couple to 10 pF and brings the residual under 0.2%,
+  at the cost of offset.
+- rppd with rhigh. The kit's rsil has +3100 ppm/K and rppd's body
+  +170 ppm/K, so no series pair of the two cancels. The timing resistor is
+  rppd with a short rhigh section of -2300 ppm/K, split so that the whole
+  oscillator drifts least.
+- Five clamp diodes up. The node swings a·AVDD above AVDD, more than 1 V,
+  so five junctions share it upward and each stays far from conduction,
+  where three would each see about 0.33 V.
