@@ -16,9 +16,9 @@ foreach picofarad 0 50
   alterparam c0 = $&capacitance
   alterparam c2 = $&capacitance
   reset
-  * five edges, for the period e4 to e5
-  let needed_edges = 5
-  let first_stop = 100e-9 + 4.67 * (52.4e-9 * 10 + 350e-9)
+  * three edges, for the period e2 to e3
+  let needed_edges = 3
+  let first_stop = 100e-9 + 2.67 * (52.4e-9 * 10 + 350e-9)
 .include benches/include/until_edges.spice
   wrdata wave_{$picofarad}.txt v(osc_out)
 end

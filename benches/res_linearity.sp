@@ -7,7 +7,8 @@
 .control
 set num_threads=1
 save v(osc_out)
-foreach kiloohm 8.2 10 15 20 30 40 50 64
+* six points, dense at the low end where the bend is
+foreach kiloohm 8.2 10 15 20 30 64
   let resistance = $kiloohm * 1e3
   alterparam r1 = $&resistance
   reset

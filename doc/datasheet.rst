@@ -270,6 +270,12 @@ Sensitivities
    * - Capacitive gain drift, 27 to 125 C
      - DRIFTHOT ppm/C
      - gain_drift, extracted
+   * - Timing resistor drift, larger half-range slope, typical
+     - RZTC ppm/C
+     - rztc_drift of the leaf's configuration, extracted
+   * - The same with the resistors at their wcs and bcs corners
+     - 60.8 and 64.8 ppm/C
+     - ``make crossings``, schematic
 
 The trip point is a ratio of AVDD, so the supply moves the period only
 through the loop delay and the drivers. A leak across a capacitive sensor
@@ -277,6 +283,9 @@ adds a parallel path to the timing resistor, and so shortens the node's
 decay towards its driven end. The capacitive linearity holds with up to
 4 pF of pad and trace on every pin, and misses at 6 pF. The resistive
 branch's a is fixed, so pad capacitance adds to its offset and gain only.
+The rhigh section of the timing resistor moves by 25% at the resistor
+corners against 10% for rppd, so the resistor's own drift is held at
+typical only. The oscillator's gain drift above includes the resistor's.
 
 Power and sleep
 ---------------
@@ -379,12 +388,90 @@ estimate.
 Model
 -----
 
-MODEL
+The real-number model (``rtl/model/rcdc_model.sv``) has the macro's
+digital interface, ``pd``, ``sel[2:0]`` and ``osc_out``, and runs in Icarus
+and Verilator. Each half period is the node's exponential towards the
+driven end of its resistor, the loop delay after the trip point, and the
+swap in which D's step moves the node by a·AVDD. The loop delay of each
+half is interpolated in the log of the node's slope between two
+characterised points.
+
+The parameters come at run time from a text file of ``name value`` lines in
+SI units, named by ``+model_params=PATH``. The model bench writes one for
+each corner from block simulations of that corner (the trip ratio, the
+loop delays at two slopes, the driver resistances, the timing resistor,
+C_couple and C_total of a capacitive and a resistive branch, and the node's
+leakage), and ``make model-params`` writes the typical one,
+``rtl/model/tt_1p20V_27C.params``, which the logic bench reads. The sensors
+are set by ``+sensor0=`` to ``+sensor5=`` (C0 to C2 in farads, R0 to R2 in
+ohms) or by the task ``set_sensor(index, value)``.
+
+.. code-block:: text
+
+    iverilog -g2012 -o bench.vvp rtl/model/rcdc_model.sv my_bench.sv
+    vvp bench.vvp +model_params=rtl/model/tt_1p20V_27C.params +sensor1=10e-12
+
+The model agrees with the transistors within MODAGREE at 10 pF at the three
+corners. Away from 10 pF, at typical, it reads 50 pF within -0.010% and
+64 kOhm within +0.048%, but 8.2 kOhm 0.43% short, because the loop delay
+flattens above the slopes it is characterised at. Its first edge after
+release comes about 15 ns early, because the gate's level shifters are not
+modelled, and the counter discards that edge. A shorted resistive sensor
+oscillates in the model at about 16 ns, where the circuit stops.
+
+The resolution at 10 pF in 100 us is estimated at RESOLUTION fF rms
+(stretch limit 2 fF) from the model with the counter's quantization and a
+trip point noise from ``.noise`` of the comparator, vref and the timing
+resistor, drawn afresh each half period. Quantization alone is about
+1.4 fF. This is an estimate, since ngspice has no periodic noise analysis.
 
 Logic
 -----
 
-LOGIC
+rcdc_logic holds the reciprocal counter and the sequencer. The host
+requests a conversion with a branch code; the sequencer sets sel while pd
+is high, releases pd for one window of window_cycles clocks (5000 for the
+100 us conversion, the default use), raises it again at done, and holds at
+least 10 us of sleep before the next release. The counter discards the
+first period after release and counts whole periods and clocks from the
+second edge. Its ports and the status codes are in the README.
+
+A bad sensor reads as a status, never as a plausible value. No edges
+means a shorted or open resistive sensor or a shorted capacitive one. Too
+fast means a resistive sensor near a short, whose oscillator runs faster
+than the clock can sample, found by an edge divider clocked by osc_out. Out
+of range means a mean period outside the branch's range, which an open
+capacitive sensor gives. Codes 6 and 7 read as no conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Logic figure
+     - Limit
+     - Value
+   * - Count error with the model at 5, 10 and 50 pF
+     - 1 count
+     - LOGICCOUNT
+   * - Logic bench failures
+     - 0
+     - LOGICFAIL
+   * - Unknown outputs after reset
+     - 0
+     - LOGICRESET
+   * - Worst setup slack, slow and fast, 5% derate
+     - 0 ns
+     - FLOWSETUP
+   * - Worst hold slack, slow and fast, 5% derate
+     - 0 ns
+     - FLOWHOLD
+   * - Detailed-routing violations
+     - 0
+     - FLOWDRC
+
+The flow is the kit's stock OpenROAD flow at 50 MHz on ihp-sg13g2
+(``flow/flow.tcl``). The rst_n input has no synchroniser inside the block,
+so the host releases it from a register on clk while pd is high.
 
 Departures from the usual form
 ------------------------------

@@ -891,7 +891,8 @@ Each change below was tried on the same waveforms or slice, outside CI.
 - Fewer resistive points. Five of the eight points (8.2, 10, 15, 30 and
   64 kOhm) read 0.207% at ss_1p08V_m40C against 0.265% on all eight, and
   0.122% against 0.154% at ff_1p32V_125C. The line hides its bend on five
-  points, so res_linearity keeps eight.
+  points, so res_linearity kept eight (six since the model and the logic
+  joined the sign-off, see below).
 - Fewer resistive edges. The period from e2 to e3 moved the 64 kOhm point
   by -0.063% at ff and e3 to e4 by -0.020%, against e4 to e5, so the
   resistive runs keep five edges.
@@ -938,6 +939,48 @@ were ``make convergence`` outside CI, the first on the options of commit
 without KLU are the 0 of 42 sequence starts above, run with the options of
 commit d0f44ff (the same decks, run one at a time, before they joined the
 target) and the section on convergence for the other cases.
+
+CPU seconds with the model, the logic and its flow
+---------------------------------------------------
+
+The model bench (about 125 CPU seconds a corner), the resolution estimate
+(15), the logic bench (4), the OpenROAD flow (338) and the Cboost fault,
+which reruns cap_linearity at three corners (about 575), add about 1,300
+CPU seconds to the 10,516 of the CI run of fdaec42. Three bench methods
+were cut to pay for most of it, each judged on the same waveforms or on an
+A/B run outside CI.
+
+- The comparator's residual bench (the sense leaf's own configuration) at a
+  0.25 ns maximum step in place of 0.1 ns. ``signoff sim`` at typical gave
+  a worst residual of 0.11165% against 0.11290% in 136 against 290 CPU
+  seconds, and 0.5 ns gave 0.10500% in 95. The 0.25 ns step moves the
+  figure by 0.001 points, so it is taken.
+- The wake-up runs end at e5 and take the settled period from e4 to e5 in
+  place of e4 to e6. On the waveforms of the CI run of dfa7e3d the first
+  period error moved by at most 0.0045 points (0.0427% against 0.0472% at
+  5 pF at ff_1p32V_125C), and the start-up figures by at most 0.00003
+  periods.
+- gain_drift takes each period from e2 to e3 in place of e3 to e4 and ends
+  at e3. On the waveforms of the same run the larger half-range slope read
+  53.006 against 53.511 ppm/C, with each gain within 0.005%.
+
+With these three the sign-off in ``.ci/run`` on a clean clone of commit
+2cfc916 (2026-12-23) passed every configuration but summed 12,248 CPU
+seconds, over the budget. Its runs each cost 10 to 17% more than the same
+runs in the CI of fdaec42 (convert at typical 1,229 against 1,090 seconds,
+the mux's own bench 16.0 against 13.7), so the machine was slower that day,
+and the budget needs a margin for it. Two more methods were cut, each
+judged on that run's waveforms.
+
+- res_linearity fits six points (8.2, 10, 15, 20, 30 and 64 kOhm) in place
+  of eight, leaving out 40 and 50 kOhm, the dearest after 64. The worst
+  residual, still at 8.2 kOhm, moved by -0.007, -0.009 and -0.006 points at
+  tt, ss and ff (0.26575, 0.32030 and 0.21819% against 0.27275, 0.32943 and
+  0.22410%), where five points had moved it by up to -0.06. That run's
+  res_linearity took 1,759 CPU seconds.
+- crosstalk takes its periods from e2 to e3 in place of e4 to e5 and ends at
+  e3. The shift moved by less than 0.0006 points at each corner, against a
+  limit of 0.3%. That run's crosstalk took 368 CPU seconds.
 
 Datasheet runs outside CI
 -------------------------

@@ -37,7 +37,7 @@ First review
      - high
      - Exact two-half equation. The model integrates each half with the delay
        before the step.
-     - ``model_agreement`` at every corner (pending, the model is not built)
+     - ``model_agreement`` at every corner (the model bench)
    * - R3
      - Drivers sized for 60 pF leak 1.2 to 2.5 uA at ff, 125 C in power-down,
        over the 2 uA sleep limit, while at the edge D sees only about 4.6 pF.
@@ -52,8 +52,8 @@ First review
      - medium
      - The mux is selected by pick, a disabled comparator reads its node as
        low, osc_out is low in sleep, and start-up times the first rising edge.
-     - ``wakeup`` (rows wakeup and startup); the logic case with osc_out high
-       at release is pending with the logic bench
+     - ``wakeup`` (rows wakeup and startup); the logic bench's case with
+       osc_out held high through a window (``logic_bench``)
    * - R5
      - An edge in the last 40 to 60 ns of the window is registered after the
        window closes, so a reference that counts it differs by one period.
@@ -62,8 +62,8 @@ First review
        sampling and latency. The logic bench adds edges at cycles 4999 to
        5001.
      - ``convert`` and ``sequence`` (reference in the count script and its
-       tests); the counter's unit bench (``make counter-test``); ``code``
-       pending
+       tests); the counter's unit bench (``make counter-test``); the logic
+       bench's edges at cycles 4999 to 5001 (``logic_bench``) and ``code``
    * - R6
      - The six-branch sequence at range ends takes 26 to 44 minutes of CPU,
        and outputs that toggle every cycle would force 5,000 analog time
@@ -109,7 +109,7 @@ Second review of the fixed plan
      - high
      - C_couple and C_total from the pin order, both resistances and the MIM
        value characterised at each corner.
-     - ``model_agreement`` at every corner (pending)
+     - ``model_agreement`` at every corner (the model bench)
    * - R10
      - Each p+/n-well clamp diode is also a vertical pnp, so the top junction
        of the upper stack sees about 0.29 V, and the node-side well of the
@@ -126,7 +126,7 @@ Second review of the fixed plan
      - vref settles within 20 ns, the wake-up bench releases at 5 pF, 50 pF
        and 8.2 kOhm, and the mux gives cmp = 1 with nothing picked.
      - ``wakeup`` at every corner, the gate's bench (``make char-gate``);
-       ``resolution`` pending
+       ``resolution`` (stretch, an estimate with vref noise)
 
 Found while planning
 --------------------
@@ -324,7 +324,7 @@ small DC decks of the kit's devices.
      - rztc_drift at every corner cannot be met, because rhigh moves 25%
        against 10% for rppd.
      - high
-     - The locked row holds at typical only, and the datasheet will state the
+     - The locked row holds at typical only, and the datasheet states the
        corner figures.
      - ``rztc_drift`` of ``signoff/rcdc_rztc.toml`` on the drawn leaf at
        typical; the crossings in the design notes
@@ -334,3 +334,42 @@ small DC decks of the kit's devices.
      - 12,000 CPU seconds for the whole sign-off, each bench's method set
        from a per-row table.
      - the CPU table in the design notes; CI's printed sum
+
+Review of the logic around the counter
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A shorted or open resistive sensor and a shorted capacitive one all
+       stop the oscillator and read 0 and 0, so the host cannot tell a bad
+       sensor from no conversion.
+     - medium
+     - The sequencer reports a status with every result. No edges reads
+       NO_EDGES and codes 6 and 7 read NO_CONVERSION, with zero counts.
+     - ``logic_bench`` (open R, shorted C, osc_out stuck low and high, codes
+       6 and 7)
+   * - B2
+     - A resistive sensor near a short runs the oscillator faster than the
+       50 MHz clock can sample, and the counter reports a steady alias that
+       looks valid (a 21 ns square read as 420 ns).
+     - high
+     - An edge divider clocked by osc_out counts every edge, and a mean
+       period under 80 ns reads TOO_FAST.
+     - ``logic_bench`` (the 21 ns square and the model with R1 at 300 Ohm);
+       ``flow_setup`` times the divider as its own 2 ns clock
+   * - B3
+     - An open capacitive sensor oscillates on Cboost alone, at about 0.57
+       of the 5 pF period, which would read as a small sensor.
+     - medium
+     - Per-branch period ranges checked without a divider, 1.11 times
+       beyond the valid ends at the corners.
+     - ``logic_bench`` (the model with C1 open); the planted fault
+       range_branch_boundary

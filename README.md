@@ -124,30 +124,72 @@ A window with fewer than two edges reads n_periods = 0. The whole-circuit
 sequence bench uses 500-cycle windows after its first conversion, to fit its
 CPU budget, and every other figure comes from 100 us windows.
 
+## Ports of rcdc_logic
+
+rcdc_logic holds the counter and the sequencer that drives the macro. The
+host requests a conversion with a branch code, and the sequencer changes
+sel only while pd is high, releases pd for one window, raises it again at
+done and sleeps at least 10 us (501 clocks) before the next release.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz conversion clock |
+| rst_n | input | asynchronous reset, active low, released from a register on clk |
+| request | input | starts a conversion of branch when the sequencer is idle |
+| branch[2:0] | input | the sel code of the request |
+| power_down | input | the host's power-down; it ends a window early, which reads ABORTED |
+| window_cycles[12:0] | input | window length in clocks; 5000 gives the 100 us conversion |
+| busy | output | high from the request until the result is in |
+| ready | output | high from the result until the next request |
+| status[2:0] | output | the result's status, below |
+| n_periods[15:0], n_clocks[15:0] | output | the counts, zero unless status is OK |
+| osc_out | input | from the macro |
+| pd, sel[2:0] | output | to the macro |
+
+| Status | Name | Meaning |
+|---|---|---|
+| 0 | OK | mean period inside the branch's range |
+| 1 | NO_EDGES | fewer than two edges in the window (shorted or open resistive sensor, shorted capacitive sensor) |
+| 2 | TOO_FAST | mean period under 80 ns, counted by an edge divider clocked by osc_out (resistive sensor near a short) |
+| 3 | OUT_OF_RANGE | mean period outside the branch's range (open capacitive sensor) |
+| 4 | NO_CONVERSION | code 6 or 7, and the value after reset |
+| 5 | ABORTED | power_down before the window ended |
+
+The ranges are 470 to 3840 ns on the capacitive branches and 200 to
+2340 ns on the resistive ones, 1.11 to 1.17 times beyond the valid periods
+at the three corners.
+
 ## Use
 
 `make` netlists the leaf cells, builds the counter for ngspice's d_cosim, and
 converts 10 pF on C1 at the typical corner with the whole circuit, printing the
 counter's n_periods and n_clocks against the analog reference.
 `make test` is what CI runs: the build (leaf netlists, the counter and the
-drawn leaves), the script tests, the counter's unit bench and the sign-off.
-The sign-off runs `signoff/rcdc.toml` for the whole circuit and then each
-drawn leaf's own configuration (`signoff/rcdc_sense.toml` and the five
-others), and prints the CPU seconds of every simulation with their sum.
+drawn leaves), the script tests, the counter's and the model's unit benches
+and the sign-off. The sign-off runs `signoff/rcdc.toml` for the whole
+circuit, the model, the logic and its flow, and then each drawn leaf's own
+configuration (`signoff/rcdc_sense.toml` and the five others), and prints
+the CPU seconds of every simulation and command bench with their sum.
 
 Other targets run outside CI, and the design notes record their figures:
 `make layout` and `make layout-png` draw the leaves and their picture,
 `make convergence` scores the whole circuit's convergence over perturbed
 runs, `make crossings` runs each block's shortest bench at the crossings of
-the specification's ranges, and `make char-clamp`, `make char-clamp_effect`,
+the specification's ranges, `make model-params` writes the model's typical
+parameters for the logic bench, `make logic-test` and `make flow` run the
+logic bench and the OpenROAD flow on their own, `make char-supply_leak`,
+`make char-pad_cap` and `make char-branches` give the datasheet's
+sensitivities, `make datasheet-plots` draws its curves from a sign-off's run
+folders, and `make char-clamp`, `make char-clamp_effect`,
 `make char-bias_startup` and `make char-gate` characterise single blocks.
 
 The project needs these tools on the machine: the IHP SG13G2 kit under
-PDK_ROOT, xschem, ngspice 45 with its d_cosim and Icarus shim, Icarus Verilog,
-Tcl 8.6, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), and
-`signoff`, the project's sign-off command. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all
-that failed is on the pending list.
+PDK_ROOT, xschem, ngspice 45 with its d_cosim and Icarus shim, Icarus
+Verilog, Verilator, Tcl 8.6, Magic, netgen, KLayout with its Python module
+(`PYTHON_EXE`), the OpenROAD flow scripts under FLOW_HOME with Yosys and
+OpenROAD, and `signoff`, the project's sign-off command. The datasheet's
+plots need gnuplot. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -156,10 +198,11 @@ that failed is on the pending list.
 | cells | leaf cells as xschem schematics |
 | layout | the Magic script that draws the core leaves, and its GDS post-step and picture |
 | spice | branch, core and top levels as hand-written SPICE |
-| rtl | the counter and its d_cosim wrapper |
-| benches | the signed-off benches, plain ngspice decks |
+| rtl | the counter, its d_cosim wrapper, the sequencer and rcdc_logic; the real-number model in rtl/model |
+| flow | the OpenROAD flow script for rcdc_logic, its configuration and constraints |
+| benches | the signed-off benches, plain ngspice decks, and the model bench's decks in benches/model |
 | char | block characterisation decks, run by make targets outside CI |
 | scripts | Tcl measurement and run scripts |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| tests | tests of the scripts and the counter |
-| doc | design review, design notes and figures |
+| tests | tests of the scripts, the counter's unit bench, the logic bench and reset test, and the planted faults |
+| doc | datasheet, design review, design notes and figures |
