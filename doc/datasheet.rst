@@ -127,7 +127,7 @@ Electrical characteristics
 --------------------------
 
 Each figure is from ``signoff run signoff/rcdc.toml`` within ``.ci/run`` on
-a clean clone of commit CIRUN, on 2026-12-23, unless another run is named.
+a clean clone of commit 27ca6c5, on 2026-12-23, unless another run is named.
 "Extracted" marks a run in which the six drawn leaves are simulated from
 their reduced extraction, while the gate, clamp, bias and output buffer are
 schematics and the wires between leaves are estimated loads. "Schematic"
@@ -145,50 +145,50 @@ marks a run on schematics alone and "model" a run of the real-number model.
      - Kind
    * - Capacitive linearity, worst residual of reading, 5 to 50 pF
      - 0.5%
-     - CAPTT
-     - CAPSS
-     - CAPFF
+     - 0.167%
+     - 0.164%
+     - 0.179%
      - extracted
    * - The same, six mismatch samples
      - 0.5%
-     - CAPSAMPLES
+     - 0.168 to 0.179%
      -
      -
      - extracted
    * - Resistive linearity, worst residual of reading, 8.2 to 64 kOhm
      - 0.5%
-     - RESTT
-     - RESSS
-     - RESFF
+     - 0.266%
+     - 0.320%
+     - 0.218%
      - extracted
    * - Crosstalk, period shift at 10 pF as both other capacitive branches
        go from open to 50 pF
      - 0.3%
-     - XTT
-     - XSS
-     - XFF
+     - 0.0012%
+     - 0.0006%
+     - 0.0004%
      - extracted
    * - Conversion count error at 10 pF, 100 us
      - 1 count
-     - CONVTT
-     - CONVSS
-     - CONVFF
+     - 0 (111 periods, 4895 clocks)
+     - 0 (95 periods, 4883 clocks)
+     - 0 (129 periods, 4898 clocks)
      - extracted
    * - Six-branch sequence, worst count error
      - 1 count
-     - SEQTT
+     - 0
      -
      -
      - extracted
    * - Model against transistors, period at 10 pF
      - 0.5%
-     - MODTT
-     - MODSS
-     - MODFF
+     - 0.019%
+     - 0.017%
+     - 0.058%
      - model and extracted
    * - Capacitive gain drift, larger half-range slope
      - 100 ppm/C (stretch)
-     - DRIFT
+     - 53.1 ppm/C
      -
      -
      - extracted
@@ -209,21 +209,21 @@ cap_linearity and res_linearity at each corner (extracted, same CI run).
      - ss_1p08V_m40C
      - ff_1p32V_125C
    * - Capacitive gain, ns/pF
-     - CGTT
-     - CGSS
-     - CGFF
+     - 52.43
+     - 58.43
+     - 47.06
    * - Capacitive offset, ns
-     - COTT
-     - COSS
-     - COFF
+     - 357.5
+     - 443.4
+     - 288.0
    * - Resistive gain, ns/kOhm
-     - RGTT
-     - RGSS
-     - RGFF
+     - 28.62
+     - 31.31
+     - 25.96
    * - Resistive offset, ns
-     - ROTT
-     - ROSS
-     - ROFF
+     - 32.6
+     - 51.6
+     - 21.1
 
 Every branch was measured at two points at typical (``make char-branches``,
 schematic, two periods from e2). The capacitive branches give 52.390 ns/pF
@@ -265,13 +265,13 @@ Sensitivities
      - 0.71% (tt)
      - ``make char-pad_cap``, schematic
    * - Capacitive gain drift, -40 to 27 C
-     - DRIFTCOLD ppm/C
+     - -33.8 ppm/C
      - gain_drift, extracted
    * - Capacitive gain drift, 27 to 125 C
-     - DRIFTHOT ppm/C
+     - +53.1 ppm/C
      - gain_drift, extracted
    * - Timing resistor drift, larger half-range slope, typical
-     - RZTC ppm/C
+     - 43.4 ppm/C
      - rztc_drift of the leaf's configuration, extracted
    * - The same with the resistors at their wcs and bcs corners
      - 60.8 and 64.8 ppm/C
@@ -300,14 +300,15 @@ Power and sleep
      - Condition
    * - AVDD current, converting 10 pF
      - 200 uA
-     - POWER
+     - 73.7 uA
      - tt_1p20V_27C
    * - AVDD current in power-down
      - 2 uA
-     - SLEEP
+     - 0.544 uA
      - ff_1p32V_125C
 
-In power-down every enable is low, the comparators, the reference and the
+Both figures are extracted, from the CI run above. In power-down every
+enable is low, the comparators, the reference and the
 drivers' header are off, and both ends of every branch sit low, so each node
 settles to ground within 10 us.
 
@@ -330,16 +331,17 @@ discards e1 to e2 and counts from e2.
      - ff_1p32V_125C
    * - First counted period against the settled one
      - 0.5%
-     - WAKETT
-     - WAKESS
-     - WAKEFF
+     - 0.0027, 0.0004, 0.0234%
+     - 0.0019, 0.0003, 0.0277%
+     - 0.0411, 0.0102, 0.0234%
    * - First edge after release, in settled periods
      - 1
-     - STARTTT
-     - STARTSS
-     - STARTFF
+     - 0.70, 0.64, 0.74
+     - 0.72, 0.64, 0.78
+     - 0.71, 0.64, 0.75
 
-The reference settles in 74 to 162 ns after release with the six sense cells
+The figures are extracted, from the CI run above. The reference settles
+in 74 to 162 ns after release with the six sense cells
 as its load (``make char-gate``, schematic), slower than the 20 ns of its
 budget. The first counted period starts about a period after release, so
 the wake-up row above carries what this costs.
@@ -411,7 +413,7 @@ ohms) or by the task ``set_sensor(index, value)``.
     iverilog -g2012 -o bench.vvp rtl/model/rcdc_model.sv my_bench.sv
     vvp bench.vvp +model_params=rtl/model/tt_1p20V_27C.params +sensor1=10e-12
 
-The model agrees with the transistors within MODAGREE at 10 pF at the three
+The model agrees with the transistors within 0.058% at 10 pF at the three
 corners. Away from 10 pF, at typical, it reads 50 pF within -0.010% and
 64 kOhm within +0.048%, but 8.2 kOhm 0.43% short, because the loop delay
 flattens above the slopes it is characterised at. Its first edge after
@@ -419,7 +421,7 @@ release comes about 15 ns early, because the gate's level shifters are not
 modelled, and the counter discards that edge. A shorted resistive sensor
 oscillates in the model at about 16 ns, where the circuit stops.
 
-The resolution at 10 pF in 100 us is estimated at RESOLUTION fF rms
+The resolution at 10 pF in 100 us is estimated at 1.60 fF rms
 (stretch limit 2 fF) from the model with the counter's quantization and a
 trip point noise from ``.noise`` of the comparator, vref and the timing
 resistor, drawn afresh each half period. Quantization alone is about
@@ -452,26 +454,37 @@ capacitive sensor gives. Codes 6 and 7 read as no conversion.
      - Value
    * - Count error with the model at 5, 10 and 50 pF
      - 1 count
-     - LOGICCOUNT
+     - 0 counts
    * - Logic bench failures
      - 0
-     - LOGICFAIL
+     - 0
    * - Unknown outputs after reset
      - 0
-     - LOGICRESET
+     - 0
    * - Worst setup slack, slow and fast, 5% derate
      - 0 ns
-     - FLOWSETUP
+     - 1.043 ns
    * - Worst hold slack, slow and fast, 5% derate
      - 0 ns
-     - FLOWHOLD
+     - 0.112 ns
    * - Detailed-routing violations
      - 0
-     - FLOWDRC
+     - 0
 
 The flow is the kit's stock OpenROAD flow at 50 MHz on ihp-sg13g2
 (``flow/flow.tcl``). The rst_n input has no synchroniser inside the block,
 so the host releases it from a register on clk while pd is high.
+
+Layout
+------
+
+The six leaves of the core (the comparator, the mux, the drive pair, the
+timing resistor, Cint and Cboost) are drawn and pass DRC and LVS in their
+own configurations. The gate, clamp, bias and output buffer are not drawn
+yet.
+
+.. image:: figures/leaves.png
+   :alt: The six drawn leaves
 
 Departures from the usual form
 ------------------------------

@@ -481,58 +481,73 @@ about 17,000 once every run completed. The whole sign-off must stay within
      - six conversions, 100 us at 50 pF and then five 10 us windows, each
        after 10 us of sleep, 2 ns maximum step
      - tt
-     - 1101 (1427 at 1 ns)
+     - 1195 (1101)
    * - convert
      - 100 us at 10 pF, 2 ns
      - tt, ss, ff
-     - 1090, 992, 1157 (982, 904, 1033)
+     - 1193, 1069, 1321 (1090, 992, 1157)
    * - cap_linearity and its mismatch row
      - five points to three edges each (e2 to e3), 1 ns, trtol 7
      - tt, ss, ff, six samples at tt
-     - about 210 a run, 1930 in all (1786)
+     - 236, 251, 222; samples 205 to 249; 2057 in all (1930)
    * - res_linearity
-     - eight points to five edges each (e4 to e5), 1 ns
+     - six points to five edges each (e4 to e5), 1 ns
      - tt, ss, ff
-     - about 540 a run, 1617 in all (1347)
+     - 428, 433, 450 (eight points, 1617 in all)
    * - crosstalk
-     - 10 pF with both loads, five edges each (e4 to e5), 1 ns, trtol 7
+     - 10 pF with both loads, three edges each (e2 to e3), 1 ns, trtol 7
      - tt, ss, ff
-     - 311 in all (256)
+     - 75, 82, 70 (five edges, 311 in all)
    * - wakeup and startup
-     - three releases to six edges each (reference e4 to e6), 1 ns
+     - three releases to five edges each (reference e4 to e5), 1 ns
      - tt, ss, ff
-     - 863 in all (730)
+     - 280, 289, 259 (six edges, 863 in all)
    * - sleep
      - 20 us in power-down, 10 ns
      - ff, and the planted fault at ff
-     - 13 in all (26)
+     - 15, 14
    * - power
      - four periods at 10 pF, 2 ns, trtol 7
      - tt
-     - 63 (58)
+     - 72 (63)
    * - gain_drift
-     - 5 and 50 pF at -40, 27 and 125 C, four edges each, 1 ns, trtol 7
+     - 5 and 50 pF at -40, 27 and 125 C, three edges each, 1 ns, trtol 7
      - tt
-     - 368 (320)
-   * - sense_residual, the comparator's own configuration
-     - eight exponentials, 8.2 to 64 kOhm, on signoff's extraction
+     - 328 (four edges, 368)
+   * - model_agreement
+     - block characterisation, the model, and four edges at 10 pF
      - tt, ss, ff
-     - 273 to 372 a run, 925 in all (not run)
+     - 121, 148, 108
+   * - resolution, logic and its fault
+     - .noise and the model; the logic bench in Icarus
+     - tt
+     - 17, 3, 4
+   * - flow rows
+     - the OpenROAD flow to detailed routing, then timing at slow and fast
+     - once
+     - 341
+   * - the Cboost fault
+     - cap_linearity again on the faulty copy
+     - tt, ss, ff
+     - 631
+   * - sense_residual, the comparator's own configuration
+     - eight exponentials, 8.2 to 64 kOhm, on signoff's extraction, 0.25 ns
+     - tt, ss, ff
+     - 116, 222, 110 (0.1 ns, 925 in all)
    * - the five other leaves' configurations
      - one short bench each
      - their rows' corners
-     - about 70 in all
+     - about 60 in all
    * - all
      -
      -
-     - 10,516 (8,866)
+     - 11,507 (10,516)
 
 The CPU seconds are those that ``scripts/cpu_report.tcl`` summed after the
-sign-off in ``.ci/run`` on a clean clone of commit fdaec42, on 2026-12-23,
-whose CI took about 31 minutes on 8 cores, with the six leaves drawn and
-simulated from their reduced extraction. The figures in brackets are from
-the CI run of commit d47b015, on schematics, whose CI took 1641 s on 8
-cores. The corners are listed as tt, ss, ff.
+sign-off in ``.ci/run`` on a clean clone of commit 27ca6c5, on 2026-12-23,
+whose CI took 2212 s on 8 cores. Runs that kept their method cost about 10%
+more than in the CI run of commit fdaec42, whose figures are in brackets,
+on the same machine. The corners are listed as tt, ss, ff.
 
 Each change was judged on the same waveforms where it could be.
 
@@ -981,6 +996,11 @@ judged on that run's waveforms.
 - crosstalk takes its periods from e2 to e3 in place of e4 to e5 and ends at
   e3. The shift moved by less than 0.0006 points at each corner, against a
   limit of 0.3%. That run's crosstalk took 368 CPU seconds.
+
+The sign-off in ``.ci/run`` on a clean clone of commit 27ca6c5 then passed
+every configuration in 11,507 CPU seconds (res_linearity 1,310, crosstalk
+227). The margin to the budget is 4%, less than the day-to-day spread of
+this machine, so the next row that joins the sign-off must pay for itself.
 
 Datasheet runs outside CI
 -------------------------

@@ -33,36 +33,45 @@ The whole-circuit rows simulate the six drawn leaves from their reduced
 extraction and the gate, clamp, bias and output buffer from their
 schematics, with the wires between leaves as estimated loads. signoff marks
 such a row "met on the schematic", because some of its cells have no
-layout. The real-number model is not built yet.
+layout. The model and logic rows run the real-number model and the logic in
+Icarus, and the flow rows the routed logic.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_125C |
 |---|---|---|---|---|
 | Sequence, worst count error over six branches | at most 1 count | 0 counts | | |
-| Convert, count error at 10 pF | at most 1 count | 0 (111 periods, 4895 clocks) | 0 (95, 4883) | 0 (129, 4898) |
+| Convert, count error at 10 pF | at most 1 count | 0 (111 periods, 4895 clocks) | 0 (95 periods, 4883 clocks) | 0 (129 periods, 4898 clocks) |
 | Capacitive linearity, worst residual of reading | at most 0.5% | 0.167% | 0.164% | 0.179% |
 | the same, six fixed-seed mismatch samples | at most 0.5% | 0.168 to 0.179% | | |
-| Resistive linearity, worst residual of reading | at most 0.5% | 0.273% | 0.329% | 0.224% |
-| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0003% | 0.0006% | 0.0010% |
-| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.004, 0.0004, 0.023% | 0.001, 0.0003, 0.030% | 0.046, 0.011, 0.026% |
+| Resistive linearity, worst residual of reading | at most 0.5% | 0.266% | 0.320% | 0.218% |
+| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0012% | 0.0006% | 0.0004% |
+| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.0027, 0.0004, 0.0234% | 0.0019, 0.0003, 0.0277% | 0.0411, 0.0102, 0.0234% |
 | Start-up, first edge after release (the same releases) | at most 1 period | 0.70, 0.64, 0.74 | 0.72, 0.64, 0.78 | 0.71, 0.64, 0.75 |
 | Sleep, AVDD current | at most 2 uA | | | 0.544 uA |
 | Power, AVDD current at 10 pF | at most 200 uA | 73.7 uA | | |
-| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 53.5 ppm/C | | |
+| Model against transistors, period at 10 pF | at most 0.5% | 0.019% | 0.017% | 0.058% |
+| Logic bench with the model, count error at 5, 10 and 50 pF | at most 1 count | 0 counts | | |
+| Logic bench failures | 0 | 0 | | |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | |
+| Routed logic, worst setup slack at slow and fast, 5% derate | at least 0 | 1.043 ns | | |
+| Routed logic, worst hold slack at slow and fast, 5% derate | at least 0 | 0.112 ns | | |
+| Routed logic, detailed-routing violations | 0 | 0 | | |
+| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 53.1 ppm/C | | |
+| Resolution at 10 pF in 100 us, model estimate (stretch) | at most 2 fF | 1.60 fF | | |
 
 The figures come from `signoff run signoff/rcdc.toml` within `.ci/run` on a
-clean clone of commit fdaec42, on 2026-12-23, whose sign-off ended SIGNOFF
-OPEN and whose simulations took 10,516 CPU seconds against the budget of
-12,000. That CI run failed only on the planted fault of the timing
-resistor, whose build had come to include the reduced extraction. `make
-layout` now draws the leaves alone and `make build` adds the reduced
-extraction, and that configuration then passed on its own (`signoff run
-signoff/rcdc_rztc.toml`). Model agreement, the logic's rows and resolution are not built yet,
-and they stand in `signoff/pending` with every other open item. CI prints
-that list.
+clean clone of commit 27ca6c5, on 2026-12-23, whose sign-off ended SIGNOFF
+PASS for every configuration and whose simulations and command benches took
+11,507 CPU seconds against the budget of 12,000. The items still open stand in
+`signoff/pending`, which CI prints. The datasheet gives the transfer
+function, the sensitivities and the model's use.
 
 The linearity figures come from few periods a point, because the simulation
 is deterministic and every edge costs CPU. The design notes give each
 bench's method, what it moved against the longer method, and the CPU table.
+
+![Period and residual against C1 at the three corners](doc/figures/cap_linearity.png)
+
+![Period and residual against R1 at the three corners](doc/figures/res_linearity.png)
 
 ## Drawn leaves
 
@@ -80,17 +89,15 @@ output buffer are not drawn yet and are simulated from their schematics.
 
 | Leaf | Row | Limit | Least to worst over the corners | Kind |
 |---|---|---|---|---|
-| rcdc_sense | sense_residual | at most 0.15% | 0.033 to 0.113% | extracted |
+| rcdc_sense | sense_residual | at most 0.15% | 0.034 to 0.112% | extracted |
 | rcdc_mux6 | mux_delay | at most 1 ns | 0.570 to 0.966 ns | extracted |
 | rcdc_drive_pair | drive_edge | at most 10 ns | 2.69 to 5.57 ns | extracted |
 | rcdc_rztc | rztc_drift (typical) | at most 50 ppm/C | 43.4 ppm/C | extracted |
 | rcdc_cint | cint_value | 8.5 to 11.5 pF | 9.02 to 11.01 pF | extracted |
 | rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
 
-The comparator's figures come from its own configuration on commit
-f0526a0, the others from the sign-off in `.ci/run` on a clean clone of
-commit 93d4c56. Each leaf passed DRC and LVS again in the CI run of
-fdaec42.
+The figures come from the same CI run, in which each leaf passed DRC and
+LVS in its own configuration.
 
 ## Ports of rcdc_top
 
