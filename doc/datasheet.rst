@@ -229,9 +229,10 @@ Every branch was measured at two points at typical (``make char-branches``,
 schematic, two periods from e2). The capacitive branches give 52.390 ns/pF
 with offsets of 348.0, 348.2 and 348.2 ns for C0, C1 and C2, and the
 resistive branches 28.542 ns/kOhm with offsets of 23.8, 23.8 and 23.9 ns
-for R0, R1 and R2. These two-point offsets differ from the least-squares
-ones above, because the line through 10 and 50 pF sits above the ends of
-the range.
+for R0, R1 and R2. These runs are on schematics and two points, and their
+offsets sit about 9 ns below the extracted least-squares ones above. What
+they show is that the three branches of a kind match within 0.4 ns of
+offset and 0.001% of gain.
 
 .. image:: figures/cap_linearity.png
    :alt: Period and residual against C1 at the three corners
@@ -279,8 +280,8 @@ Sensitivities
 
 The trip point is a ratio of AVDD, so the supply moves the period only
 through the loop delay and the drivers. A leak across a capacitive sensor
-adds a parallel path to the timing resistor, and so shortens the node's
-decay towards its driven end. The capacitive linearity holds with up to
+joins the node to D, which always sits on the far side of the trip point
+from E, so it works against the timing resistor and lengthens both halves. The capacitive linearity holds with up to
 4 pF of pad and trace on every pin, and misses at 6 pF. The resistive
 branch's a is fixed, so pad capacitance adds to its offset and gain only.
 The rhigh section of the timing resistor moves by 25% at the resistor
@@ -377,12 +378,13 @@ one is n+ in the substrate, so nothing on the node touches the substrate.
      - 60 fF
      - 1.19 fF
    * - Period shift at 64 kOhm from the upper stack
+       (``make char-clamp_effect``)
      - 0.1%
      - -0.058%
 
 The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
-holds the node within this swing and is not ESD protection; the sensor pins
-need the pad ring's own. At typical and slow corners the isolated wells carry
+holds the node within this swing and is not ESD protection, so the sensor
+pins need the pad ring's own. At typical and slow corners the isolated wells carry
 femtoamperes, below what the simulator resolves, so the lower junctions'
 voltages there are not figures. The npn beta of the isolated wells is an
 estimate.
@@ -415,7 +417,8 @@ ohms) or by the task ``set_sensor(index, value)``.
 
 The model agrees with the transistors within 0.058% at 10 pF at the three
 corners. Away from 10 pF, at typical, it reads 50 pF within -0.010% and
-64 kOhm within +0.048%, but 8.2 kOhm 0.43% short, because the loop delay
+64 kOhm within +0.048%, but 8.2 kOhm 0.43% short (the model bench's
+reference deck run outside CI on commit 71c10d8), because the loop delay
 flattens above the slopes it is characterised at. Its first edge after
 release comes about 15 ns early, because the gate's level shifters are not
 modelled, and the counter discards that edge. A shorted resistive sensor
@@ -431,12 +434,74 @@ Logic
 -----
 
 rcdc_logic holds the reciprocal counter and the sequencer. The host
-requests a conversion with a branch code; the sequencer sets sel while pd
+requests a conversion with a branch code, and the sequencer sets sel while pd
 is high, releases pd for one window of window_cycles clocks (5000 for the
 100 us conversion, the default use), raises it again at done, and holds at
 least 10 us of sleep before the next release. The counter discards the
 first period after release and counts whole periods and clocks from the
-second edge. Its ports and the status codes are in the README.
+second edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Port of rcdc_logic
+     - Direction
+     - Description
+   * - clk, rst_n
+     - input
+     - 50 MHz conversion clock, asynchronous reset active low
+   * - request, branch[2:0]
+     - input
+     - start a conversion of the sel code branch when idle
+   * - power_down
+     - input
+     - the host's power-down, which ends a window early
+   * - window_cycles[12:0]
+     - input
+     - window length in clocks, 5000 for 100 us
+   * - busy, ready
+     - output
+     - converting, and a result held until the next request
+   * - status[2:0]
+     - output
+     - the result's status, below
+   * - n_periods[15:0], n_clocks[15:0]
+     - output
+     - the counts, zero unless status is OK
+   * - osc_out
+     - input
+     - from the macro
+   * - pd, sel[2:0]
+     - output
+     - to the macro
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 66
+
+   * - Status
+     - Name
+     - Meaning
+   * - 0
+     - OK
+     - mean period inside the branch's range
+   * - 1
+     - NO_EDGES
+     - fewer than two edges in the window
+   * - 2
+     - TOO_FAST
+     - mean period under 80 ns
+   * - 3
+     - OUT_OF_RANGE
+     - mean period outside 470 to 3840 ns (capacitive) or 200 to 2340 ns
+       (resistive)
+   * - 4
+     - NO_CONVERSION
+     - code 6 or 7, and the value after reset
+   * - 5
+     - ABORTED
+     - power_down before the window ended
 
 A bad sensor reads as a status, never as a plausible value. No edges
 means a shorted or open resistive sensor or a shorted capacitive one. Too
