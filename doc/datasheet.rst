@@ -278,7 +278,9 @@ Sensitivities
      - 60.8 and 64.8 ppm/C
      - ``make crossings``, schematic
 
-The trip point is a ratio of AVDD, so the supply moves the period only
+The make targets above ran outside CI on the schematics of commit 5550fd3
+and 0668397 (the crossings), as the design notes record. The trip point is
+a ratio of AVDD, so the supply moves the period only
 through the loop delay and the drivers. A leak across a capacitive sensor
 joins the node to D, which always sits on the far side of the trip point
 from E, so it works against the timing resistor and lengthens both halves. The capacitive linearity holds with up to
@@ -343,7 +345,7 @@ discards e1 to e2 and counts from e2.
 
 The figures are extracted, from the CI run above. The reference settles
 in 74 to 162 ns after release with the six sense cells
-as its load (``make char-gate``, schematic), slower than the 20 ns of its
+as its load (``make char-gate`` on commit 29cc3f8, schematic), slower than the 20 ns of its
 budget. The first counted period starts about a period after release, so
 the wake-up row above carries what this costs.
 
@@ -359,7 +361,8 @@ one is n+ in the substrate, so nothing on the node touches the substrate.
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Rating at ff_1p32V_125C (``make char-clamp``, schematic)
+   * - Rating at ff_1p32V_125C (``make char-clamp`` on commit 29cc3f8,
+       schematic)
      - Budget
      - Figure
    * - Node swing swept
@@ -378,7 +381,7 @@ one is n+ in the substrate, so nothing on the node touches the substrate.
      - 60 fF
      - 1.19 fF
    * - Period shift at 64 kOhm from the upper stack
-       (``make char-clamp_effect``)
+       (``make char-clamp_effect`` on commit 29cc3f8)
      - 0.1%
      - -0.058%
 

@@ -66,6 +66,9 @@ netlists) gave 1672.759 ns against 1673.733 ns at 64 kOhm, a shift of
 points against 0.02. The shift is larger than the DC leakage explains,
 probably the upper wells' collector capacitance charging through the forward
 junctions after release, which was not checked.
+On commit 29cc3f8, with res_linearity on six points, the same pair gave
+the same 64 kOhm periods and residuals of 0.14878% against 0.14803%, and
+``make char-clamp`` gave the same ff figures as above.
 
 Timing resistor curvature
 -------------------------
