@@ -21,6 +21,7 @@ foreach picofarad 5 10 15 30 50
 .include benches/include/until_edges.spice
   wrdata wave_{$picofarad}.txt v(osc_out)
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

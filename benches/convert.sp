@@ -16,7 +16,9 @@ set num_threads=1
 save v(osc_out) v(pd_host)
 * done rises at 100.13 us
 tran 20n 100.4u 0 2n
+.include benches/include/counts.spice
 wrdata conversion.txt v(osc_out) v(pd_host)
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

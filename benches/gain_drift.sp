@@ -29,6 +29,7 @@ foreach celsius -40 27 125
     wrdata drift_{$label}_{$picofarad}.txt v(osc_out)
   end
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

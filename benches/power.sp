@@ -11,6 +11,7 @@
 set num_threads=1
 save v(osc_out) v(dvdd) i(vavdd) i(vdvdd)
 tran 20n 7.5u 0 2n
+.include benches/include/counts.spice
 let half = mean(v(dvdd)) / 2
 * a failed measure keeps the value it had
 let start = -1
@@ -27,6 +28,7 @@ let iavdd_ua = -iavdd * 1e6
 let idvdd_ua = -idvdd * 1e6
 echo "iavdd_ua = $&iavdd_ua"
 echo "idvdd_ua = $&idvdd_ua"
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

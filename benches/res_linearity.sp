@@ -18,6 +18,7 @@ foreach kiloohm 8.2 10 15 20 30 64
 .include benches/include/until_edges.spice
   wrdata wave_{$kiloohm}.txt v(osc_out)
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

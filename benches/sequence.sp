@@ -43,7 +43,9 @@ save v(osc_out) v(pd_host)
 * wells; since then the first 12 us of the 50 pF and of the 64 kOhm
 * conversion complete in 21 of 21 load variants each.
 tran 20n 202.6u 0 2n
+.include benches/include/counts.spice
 wrdata conversion.txt v(osc_out) v(pd_host)
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

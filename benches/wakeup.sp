@@ -33,6 +33,7 @@ let first_stop = 100e-9 + 4.67 * (31.4e-9 * 8.2 + 50e-9)
 .include benches/include/until_edges.spice
 wrdata wake_r8.2.txt v(osc_out) v(pd_host)
 
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

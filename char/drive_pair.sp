@@ -28,6 +28,7 @@ re e middle 4.1k
 set num_threads=1
 save v(d) v(e) v(cmp) v(en) i(vavdd) v(middle)
 tran 0.5n 4.5u
+.include benches/include/counts.spice
 let vsupply = v(middle)[0]*2
 
 * parked, en = 0
@@ -73,6 +74,7 @@ echo "delay_d_rise_ns = $&delay_d_rise_ns"
 echo "delay_d_fall_ns = $&delay_d_fall_ns"
 echo "delay_e_rise_ns = $&delay_e_rise_ns"
 echo "delay_e_fall_ns = $&delay_e_fall_ns"
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

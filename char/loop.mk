@@ -19,3 +19,10 @@ loop-crossings: netlists
 	  echo "== $$deck $$corner"; \
 	  tclsh scripts/run_deck.tcl char/$$deck.sp $$corner | grep -E '^[a-z_0-9]+ = ' || exit 1; \
 	done; done
+
+# the period's creep after release at the fast hot corner, on the sign-off's
+# netlists; run outside CI, results recorded in the design notes
+.PHONY: char-creep
+char-creep: build
+	@mkdir -p build/creep
+	tclsh scripts/creep.tcl ff_1p32V_125C | tee build/creep/creep.txt

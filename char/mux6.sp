@@ -38,6 +38,7 @@ ce2 e2 0 2p
 set num_threads=1
 save v(cmp) v(cmp2) i(vavdd) v(load_supply)
 tran 0.2n 2u
+.include benches/include/counts.spice
 let vsupply = v(load_supply)[0]
 let half = vsupply/2
 
@@ -78,6 +79,7 @@ end
 if quiet_none_ratio < 0.9
   echo "ERROR: cmp low with nothing picked"
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

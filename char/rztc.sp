@@ -10,6 +10,7 @@ xresistor node drive 0 rcdc_rztc
 .control
 set num_threads=1
 dc temp -40 125 1
+.include benches/include/counts.spice
 let r_kohm = -(v(node) - v(drive))/i(vnode)/1e3
 
 * three temperatures
@@ -37,6 +38,7 @@ echo tc_ppm_per_k = $&tc_ppm_per_k
 echo tc_cold_ppm_per_k = $&tc_cold_ppm_per_k
 echo tc_hot_ppm_per_k = $&tc_hot_ppm_per_k
 echo tc_abs_ppm_per_c = $&tc_abs_ppm_per_c
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

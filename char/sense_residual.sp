@@ -176,11 +176,13 @@ save @n.xreplica.nsg13_hv_nmos[vdss]
 set gain_found = -1
 set margin_found = -1
 op
+.include benches/include/counts.spice
 let sweep_low = 0.8*v(supply) - 0.02
 let sweep_high = 0.8*v(supply) + 0.02
 let enable = v(supply)
 alter ven9 dc = $&enable
 dc vnode9 $&sweep_high $&sweep_low -0.25m
+.include benches/include/counts.spice
 let difference = v(xsense9.middlep) - v(xsense9.middlen)
 let slope = deriv(difference)
 let gain = -1
@@ -195,6 +197,7 @@ set nbias_found = "$&nbias_trip"
 alter vreplica_gate dc = $nbias_found
 alter vreplica_drain dc = $source1_found
 op
+.include benches/include/counts.spice
 let tail_margin_v = $source1_found - @n.xreplica.nsg13_hv_nmos[vdss]
 if ($source1_found > 0) and ($nbias_found > 0)
   set margin_found = "$&tail_margin_v"
@@ -205,6 +208,7 @@ alter vnode9 dc = 0
 * A 0.25 ns step moved the worst residual by -0.001 points against 0.1 ns
 * on signoff's extraction at typical, at less than half the CPU.
 tran 0.1n 2.1u 0 0.25n
+.include benches/include/counts.spice
 
 * comparator delay of each half
 let half = v(supply)[0]/2
@@ -397,6 +401,7 @@ if (gain < 0) or (tail_margin_v = -1)
 end
 echo "gain = $&gain"
 echo "tail_margin_v = $&tail_margin_v"
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 echo "missing = $&missing"
 if missing > 0

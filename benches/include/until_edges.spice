@@ -26,3 +26,4 @@ dowhile round < 30
   let round = round + 1
 end
 delete all
+.include benches/include/counts.spice

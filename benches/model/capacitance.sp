@@ -35,6 +35,7 @@ set omega = "$&omega"
 
 * C1, rising half: D low, E high
 ac lin 1 1meg 1meg
+.include benches/include/counts.spice
 let cap_total_rise = imag(-i(vcap_node)) / $omega
 let cap_d_rise = imag(i(vcap_d)) / $omega
 let cap_e_rise = imag(i(vcap_e)) / $omega
@@ -45,6 +46,7 @@ alter vcap_node dc = $&cap_node_fall
 alter vcap_d dc = $&supply
 alter vcap_e dc = 0
 ac lin 1 1meg 1meg
+.include benches/include/counts.spice
 let cap_total_fall = imag(-i(vcap_node)) / $omega
 let cap_d_fall = imag(i(vcap_d)) / $omega
 let cap_e_fall = imag(i(vcap_e)) / $omega
@@ -59,6 +61,7 @@ alter vres_node ac = 1
 
 * R1, rising half
 ac lin 1 1meg 1meg
+.include benches/include/counts.spice
 let res_total_rise = imag(-i(vres_node)) / $omega
 let res_d_rise = imag(i(vres_d)) / $omega
 let res_e_rise = imag(i(vres_e)) / $omega
@@ -69,11 +72,13 @@ alter vres_node dc = $&res_node_fall
 alter vres_d dc = $&supply
 alter vres_e dc = 0
 ac lin 1 1meg 1meg
+.include benches/include/counts.spice
 let res_total_fall = imag(-i(vres_node)) / $omega
 let res_d_fall = imag(i(vres_d)) / $omega
 let res_e_fall = imag(i(vres_e)) / $omega
 print res_total_fall res_d_fall res_e_fall
 
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl capacitance_cpu_s
 .endc
 .end

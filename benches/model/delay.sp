@@ -43,6 +43,7 @@ foreach picofarad 50 5
     resume
     let round = round + 1
   end
+.include benches/include/counts.spice
   delete all
   meas tran rise_cross when v(csns1)=$&trip_voltage rise=1
   meas tran rise_swap when v(cdrv1)=$&half rise=1
@@ -73,6 +74,7 @@ foreach picofarad 50 5
   echo rise_e_delay_$picofarad = $&rise_e_delay
   echo fall_e_delay_$picofarad = $&fall_e_delay
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl delay_cpu_s
 .endc
 .end

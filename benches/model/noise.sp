@@ -26,17 +26,21 @@ set num_threads=1
 
 * the node's own noise, from the window's 10 kHz up
 noise v(csns1) vnode dec 20 10k 10g
+.include benches/include/counts.spice
 let node_noise = onoise_total
 print node_noise
 
 * the node held: comparator and vref after the second stage
 alter rhold = 1e-3
 noise v(xdut.xcore.xbranch1.xsense.middlep, xdut.xcore.xbranch1.xsense.middlen) vnode dec 20 10k 10g
+.include benches/include/counts.spice
 let stage_noise = onoise_total
 print stage_noise
 ac lin 1 10k 10k
+.include benches/include/counts.spice
 let stage_gain = mag(v(xdut.xcore.xbranch1.xsense.middlep) - v(xdut.xcore.xbranch1.xsense.middlen))
 print stage_gain
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl noise_cpu_s
 .endc
 .end

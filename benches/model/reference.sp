@@ -14,6 +14,7 @@ let needed_edges = 4
 let first_stop = reference_stop
 .include benches/include/until_edges.spice
 wrdata reference.txt v(osc_out)
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl reference_cpu_s
 .endc
 .end

@@ -31,6 +31,7 @@ set num_threads=1
 
 * rising half: E high through R_up and the timing resistor into the node
 op
+.include benches/include/counts.spice
 let rise_current = i(vnode)
 let rise_e = v(xdut.xcore.xbranch1.e)
 let r_up = (supply - rise_e) / rise_current
@@ -52,6 +53,7 @@ alter vnode dc = $&node_fall
 alter vprobe dc = $&node_fall
 alter idrive dc = 50e-6
 op
+.include benches/include/counts.spice
 let fall_current = -i(vnode)
 let fall_e = v(xdut.xcore.xbranch1.e)
 let r_down = fall_e / fall_current
@@ -64,8 +66,10 @@ print r_down r_fall fall_e fall_current leakage_fall r_d_up
 * the trip point found the same point at tt but no operating point at its
 * start at ss, -40 C; the comparator has no hysteresis.
 dc vnode $sweep_low $sweep_high 0.1m
+.include benches/include/counts.spice
 meas dc trip_voltage when v(xdut.cmp)=$half fall=1
 
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl static_cpu_s
 .endc
 .end

@@ -1,0 +1,2 @@
+* devices by type, which the CPU report weighs each iteration by
+inventory

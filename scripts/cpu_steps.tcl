@@ -1,0 +1,26 @@
+# Idle CPU seconds of the steps outside ngspice, which the counted budget
+# charges as they are. scripts/cpu_calibrate.tcl copies these lines into
+# scripts/cpu_weights.tcl; doc/design_notes.rst names the runs behind them.
+
+# make test before the sign-off
+dict set cpu_weights step build 12
+dict set cpu_weights step tcl-test 5
+dict set cpu_weights step counter-test 2
+dict set cpu_weights step model-test 20
+
+# signoff's own work in each configuration: DRC, LVS, extraction, the
+# copies of its planted faults and the verdict
+dict set cpu_weights configuration rcdc 80
+dict set cpu_weights configuration rcdc_sense 45
+dict set cpu_weights configuration rcdc_mux6 25
+dict set cpu_weights configuration rcdc_drive_pair 26
+dict set cpu_weights configuration rcdc_rztc 50
+dict set cpu_weights configuration rcdc_cint 26
+dict set cpu_weights configuration rcdc_cboost 26
+dict set cpu_weights configuration rcdc_clamp 40
+
+# the part of each command bench outside ngspice
+dict set cpu_weights command model 3
+dict set cpu_weights command resolution 5
+dict set cpu_weights command logic 6
+dict set cpu_weights command flow 400
