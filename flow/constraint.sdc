@@ -35,5 +35,12 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 set_max_delay -ignore_clock_latency -from [get_clocks osc] -to [get_clocks clk] 2.0
 set_false_path -hold -from [get_clocks osc] -to [get_clocks clk]
 
-# The divider's reset is released while pd holds osc_out low and still.
+# The divider is cleared by rst_n or pd, and reset sets pd, so its clear is
+# released only by the clk edge that lowers pd. The macro holds osc_out low
+# then, and its first edge comes after the gate's level shifters and about
+# 0.7 of a period, which timing cannot see. An edge that races the release
+# starts the divider from another count and moves the toggle count by at
+# most one, and only the divider's top bit crosses into clk, through two
+# flops.
 set_false_path -from [get_ports rst_n] -to [get_clocks osc]
+set_false_path -from [get_clocks clk] -to [get_clocks osc]

@@ -7,8 +7,9 @@
 // clocked by osc_out itself, asynchronous to clk, and only their top bit
 // crosses, through a two-flop synchroniser. That bit changes once every eight
 // oscillator periods, so even a 10 ns oscillator holds it for four clocks.
-// rst_n clears the divider asynchronously. It is released while the
-// sequencer holds pd high, when osc_out is low and still.
+// The divider is held clear while pd or reset is asserted, so each window
+// counts from zero. Reset sets pd, so the clear is released only at the clk
+// edge that lowers pd, while the macro still holds osc_out low.
 
 `timescale 1ns / 1ps
 
@@ -33,11 +34,14 @@ module rcdc_logic (
     output logic [2:0]  sel
 );
 
-    // edge divider, osc_out domain
+    // edge divider, osc_out domain, cleared through power-down
     logic [3:0] osc_divider;
+    logic       divider_clear_n;
 
-    always_ff @(posedge osc_out or negedge rst_n) begin
-        if (!rst_n)
+    assign divider_clear_n = rst_n & ~pd;
+
+    always_ff @(posedge osc_out or negedge divider_clear_n) begin
+        if (!divider_clear_n)
             osc_divider <= '0;
         else
             osc_divider <= osc_divider + 4'd1;

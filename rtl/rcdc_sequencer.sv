@@ -8,11 +8,12 @@
 // | status | name          | meaning                                                  |
 // |--------|---------------|----------------------------------------------------------|
 // | 0      | OK            | counts valid, period inside the branch's range           |
-// | 1      | NO_EDGES      | fewer than two edges in the window: oscillator stopped   |
+// | 1      | NO_EDGES      | fewer than three edges in the window: oscillator stopped |
 // | 2      | TOO_FAST      | oscillator faster than the clock can sample              |
 // | 3      | OUT_OF_RANGE  | mean period outside the branch's valid range             |
-// | 4      | NO_CONVERSION | code 6 or 7, nothing selected; also the value after reset|
-// | 5      | ABORTED       | window cut short by the host's power_down                |
+// | 4      | NO_CONVERSION | no result: code 6 or 7, a window under 500 cycles, a     |
+// |        |               | conversion under way, and the value after reset          |
+// | 5      | ABORTED       | power_down before the window ended, or at the request    |
 
 `timescale 1ns / 1ps
 
@@ -62,6 +63,10 @@ module rcdc_sequencer (
     localparam int SLEEP_CYCLES = 500;
     // sel held this long in power-down before release
     localparam int SETTLE_CYCLES = 2;
+    // Least window, 10 us. The slowest valid sensor (50 pF at ss, 3364 ns,
+    // first edge at 0.64 of a period) gives its third edge by cycle 447, and
+    // the too-fast threshold is then 15 toggles.
+    localparam int LEAST_WINDOW = 500;
 
     // Valid mean periods in units of 10 ns (half a clock), from the linearity
     // benches' periods at the three corners (sign-off run on commit dfa7e3d).
@@ -88,6 +93,7 @@ module rcdc_sequencer (
     logic sleep_met;
     logic settle_met;
     logic no_branch;
+    logic short_window;
 
     // sleep_count counts clock edges since pd rose or reset was released, and
     // the release waits one edge more than 500, so that a reset released just
@@ -95,6 +101,7 @@ module rcdc_sequencer (
     assign sleep_met  = sleep_count == 9'(SLEEP_CYCLES);
     assign settle_met = settle_count == 2'(SETTLE_CYCLES - 1);
     assign no_branch  = sel[2] & sel[1];
+    assign short_window = window < 13'(LEAST_WINDOW);
 
     // judgement at done
     logic          capacitive;
@@ -158,13 +165,17 @@ module rcdc_sequencer (
 
             case (state)
                 IDLE: begin
-                    // sel moves here only, with pd high
-                    if (request && !power_down) begin
+                    // Every request is taken, power_down or not, so ready
+                    // falls and the old result is gone. A request still high
+                    // when ready rises starts the next conversion at once.
+                    // sel moves here only, with pd high.
+                    if (request) begin
                         state        <= SELECT;
                         sel          <= branch;
                         window       <= window_cycles;
                         busy         <= 1'b1;
                         ready        <= 1'b0;
+                        status       <= STATUS_NO_CONVERSION;
                         settle_count <= '0;
                     end
                 end
@@ -178,7 +189,7 @@ module rcdc_sequencer (
                         busy   <= 1'b0;
                         ready  <= 1'b1;
                         status <= STATUS_ABORTED;
-                    end else if (no_branch) begin
+                    end else if (no_branch || short_window) begin
                         state  <= IDLE;
                         busy   <= 1'b0;
                         ready  <= 1'b1;

@@ -80,12 +80,16 @@ set bench [simulate $rundir logic_tb \
 set reset [simulate $rundir reset_tb \
     [list {*}$rtl [file join $root tests logic reset_tb.sv]] {}]
 
-# failed checks as the bench printed them
+# failed checks and missed cases as the bench printed them
 foreach line [split $bench \n] {
-    if {[string match "FAIL *" $line]} {
+    if {[string match "FAIL *" $line] || [string match "missed: *" $line]} {
         puts $line
     }
 }
+if {![regexp -line {^(\d+) cases, (\d+) missed$} $bench summary]} {
+    fail "no count of cases in the log"
+}
+puts "logic_tb: $summary"
 
 puts "count_error_max = [figure $bench count_error_max]"
 puts "failures = [figure $bench failures]"

@@ -77,6 +77,27 @@ module logic_tb;
         end
     endtask
 
+    // Each case states what it checks, and a case with any failed check,
+    // the monitors' included, is listed as a miss at the end.
+    int    cases = 0;
+    string case_name = "";
+    int    case_failed_before = 0;
+    string misses[$];
+
+    task automatic case_end();
+        if (case_name != "" && failed > case_failed_before)
+            misses.push_back(case_name);
+        case_name = "";
+    endtask
+
+    task automatic case_begin(string name, string what);
+        case_end();
+        cases++;
+        case_name = name;
+        case_failed_before = failed;
+        $display("case %0d, %s: checks %s", cases, name, what);
+    endtask
+
     function automatic string status_name(logic [2:0] code);
         case (code)
             OK:            return "OK";
@@ -126,6 +147,8 @@ module logic_tb;
         check($sformatf("release %0d: sel settled 40 ns before it", releases),
               pd_fall_time - sel_time >= 40.0);
         check($sformatf("release %0d: a branch picked", releases), sel < 3'd6);
+        check($sformatf("release %0d: edge divider cleared (%0d)", releases, dut.osc_divider),
+              dut.osc_divider === 4'd0);
     end
 
     // edges as the counter sees them
@@ -166,13 +189,29 @@ module logic_tb;
     int count_error;
     int count_error_max = 0;
 
-    task automatic convert(string name, logic [2:0] code, logic [2:0] want, bit released = 1'b1);
+    task automatic convert(string name, logic [2:0] code, logic [2:0] want, bit released = 1'b1,
+                           bit own_case = 1'b1);
         int waited;
         int window;
         int releases_before;
         int period_error;
         int clock_error;
 
+        if (own_case) begin
+            string wanted;
+            string counts;
+            string releasing;
+            wanted = status_name(want);
+            if (want == ANY_BAD)
+                wanted = "not OK";
+            counts = "zero counts";
+            if (want == OK)
+                counts = "counts of the sampled edges";
+            releasing = "one release";
+            if (code >= 3'd6 || !released)
+                releasing = "no release";
+            case_begin(name, $sformatf("status %s, %s, %s", wanted, counts, releasing));
+        end
         @(negedge clk);
         check({name, ": idle before the request"}, busy === 1'b0);
         branch = code;
@@ -207,12 +246,12 @@ module logic_tb;
             if (clock_error < 0) clock_error = -clock_error;
             count_error = (period_error > clock_error) ? period_error : clock_error;
             check({name, ": counts within one of the sampled edges"}, count_error <= 1);
-            $display("case %s: %s, n_periods %0d (expected %0d), n_clocks %0d (expected %0d)",
+            $display("  %s: %s, n_periods %0d (expected %0d), n_clocks %0d (expected %0d)",
                      name, status_name(status), n_periods, expected_periods,
                      n_clocks, expected_clocks);
         end else begin
             check({name, ": zero counts with a bad status"}, n_periods === 16'd0 && n_clocks === 16'd0);
-            $display("case %s: %s, n_periods %0d, n_clocks %0d, %0d edges (counter read %0d, %0d)",
+            $display("  %s: %s, n_periods %0d, n_clocks %0d, %0d edges (counter read %0d, %0d)",
                      name, status_name(status), n_periods, n_clocks, edges.size(),
                      dut.counted_periods, dut.counted_clocks);
         end
@@ -247,11 +286,12 @@ module logic_tb;
         end
     endtask
 
-    task automatic convert_pulses(string name, logic [2:0] code, logic [2:0] want, real high);
+    task automatic convert_pulses(string name, logic [2:0] code, logic [2:0] want, real high,
+                                  bit own_case = 1'b1);
         drive_osc = 1'b1;
         bench_osc = 1'b0;
         fork
-            convert(name, code, want);
+            convert(name, code, want, 1'b1, own_case);
             drive_pulses(high);
         join
         drive_osc = 1'b0;
@@ -312,9 +352,36 @@ module logic_tb;
         sensor(5, 20e3);
         convert("R2 20 kOhm", 3'd5, OK);
 
-        // a 500-cycle window
+        // the least window, and shorter ones, which must not release
         window_cycles = 13'd500;
-        convert("C1 10 pF, 500 cycles", 3'd1, OK);
+        convert("C1 10 pF, least window of 500 cycles", 3'd1, OK);
+        window_cycles = 13'd499;
+        convert("C1 10 pF, 499 cycles", 3'd1, NO_CONVERSION, 1'b0);
+        window_cycles = 13'd31;
+        convert("C1 10 pF, 31 cycles", 3'd1, NO_CONVERSION, 1'b0);
+        window_cycles = 13'd0;
+        convert("C1 10 pF, 0 cycles", 3'd1, NO_CONVERSION, 1'b0);
+
+        // A train at the too-fast threshold's step: 16 divider toggles read
+        // TOO_FAST and 15 do not, so a divider that kept its count from the
+        // last window gives a verdict that depends on history.
+        window_cycles = 13'd500;
+        case_begin("eight trains at the too-fast step",
+                   "127 edges 70 ns apart in 500-cycle windows, eight times, read one status that is not OK");
+        begin
+            logic [2:0] first;
+            bit same;
+            same = 1'b1;
+            for (int train = 1; train <= 8; train++) begin
+                square(103.3, 70.0, 8960.0);
+                convert_pulses($sformatf("train %0d", train), 3'd4, ANY_BAD, 21.0, 1'b0);
+                if (train == 1)
+                    first = status;
+                else if (status !== first)
+                    same = 1'b0;
+            end
+            check($sformatf("eight trains: every status %s", status_name(first)), same);
+        end
         window_cycles = 13'(WINDOW);
 
         // last edge acted on in cycle 4999, 5000 and 5001
@@ -359,12 +426,27 @@ module logic_tb;
                 power_down = 1'b1;
             end
         join
-        @(negedge clk);
-        request = 1'b1;
-        repeat (10) @(negedge clk);
-        check("request ignored in power_down", busy === 1'b0);
-        request = 1'b0;
         power_down = 1'b0;
+
+        // a request under power_down, after a valid result
+        case_begin("request under power_down",
+                   "after C1's OK, a request for R1 with power_down high clears ready on the next clock, reads ABORTED with zero counts and no release, and holds that for 700 clocks after power_down falls");
+        convert("C1 10 pF before power_down", 3'd1, OK, 1'b1, 1'b0);
+        @(negedge clk);
+        power_down = 1'b1;
+        convert("R1 under power_down", 3'd4, ABORTED, 1'b0, 1'b0);
+        power_down = 1'b0;
+        begin
+            bit held;
+            held = 1'b1;
+            repeat (700) begin
+                @(negedge clk);
+                if (!(ready === 1'b1 && busy === 1'b0 && pd === 1'b1 && status === ABORTED
+                      && n_periods === 16'd0 && n_clocks === 16'd0))
+                    held = 1'b0;
+            end
+            check("request under power_down: ABORTED and zero counts held 700 clocks after power_down fell", held);
+        end
 
         // no edges: open and shorted sensors stop the oscillator
         sensor(3, 1e15);
@@ -380,6 +462,15 @@ module logic_tb;
         sensor(3, 20e3);
         pulses = {};
         convert_pulses("osc_out stuck low", 3'd4, NO_EDGES, 25.0);
+
+        // periods count from the second edge, so two edges are no period
+        case_begin("two edges in the window", "exactly two edges 1 us apart read NO_EDGES with zero counts");
+        pulses = {503.5, 1503.5};
+        convert_pulses("two edges", 3'd1, NO_EDGES, 25.0, 1'b0);
+        case_begin("three edges in the window", "three edges 1 us apart read OK with one period of 50 clocks");
+        pulses = {503.5, 1503.5, 2503.5};
+        convert_pulses("three edges", 3'd1, OK, 25.0, 1'b0);
+        check("three edges: one period of 50 clocks", n_periods === 16'd1 && n_clocks === 16'd50);
         drive_osc = 1'b1;
         bench_osc = 1'b1;
         convert("osc_out stuck high", 3'd4, NO_EDGES);
@@ -408,20 +499,33 @@ module logic_tb;
         square(3.3, 100.0, 101000.0);
         convert_pulses("100 ns on a resistive branch", 3'd5, OUT_OF_RANGE, 30.0);
 
-        // a request held high: back-to-back conversions keep their sleep
+        // a request held high: back-to-back conversions keep their sleep,
+        // and ready lasts one clock
+        case_begin("request held high",
+                   "two back-to-back conversions of C1, each with ready for one clock at status OK with counts, then busy with status NO_CONVERSION and zero counts on the next clock");
         @(negedge clk);
         branch = 3'd1;
         request = 1'b1;
         for (int conversion = 1; conversion <= 2; conversion++) begin
             wait_ready_edge();
-            check($sformatf("held request, conversion %0d: status OK", conversion), status === OK);
+            check($sformatf("held request, conversion %0d: status OK with counts", conversion),
+                  status === OK && n_periods !== 16'd0);
+            @(negedge clk);
+            check($sformatf("held request, conversion %0d: next clock busy, NO_CONVERSION, zero counts (status %s, %0d periods)",
+                            conversion, status_name(status), n_periods),
+                  ready === 1'b0 && busy === 1'b1 && status === NO_CONVERSION
+                  && n_periods === 16'd0 && n_clocks === 16'd0);
         end
         request = 1'b0;
         repeat (2) @(negedge clk);
         if (busy === 1'b1)
             wait_ready_edge();
 
-        $display("%0d passed, %0d failed", passed, failed);
+        case_end();
+        $display("%0d cases, %0d missed", cases, misses.size());
+        foreach (misses[i])
+            $display("missed: %s", misses[i]);
+        $display("%0d checks passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);
         $display("logic_tb: end");
         $finish;

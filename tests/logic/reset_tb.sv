@@ -123,7 +123,7 @@ module reset_tb;
                 if (slot_of(ORDER, 4, 2) == position) begin
                     request = REQUEST_LEVEL;
                     branch = 3'd1;
-                    window_cycles = 13'd200;
+                    window_cycles = 13'd500;
                 end
                 if (slot_of(ORDER, 4, 3) == position)
                     osc_known = 1'b1;
@@ -134,7 +134,7 @@ module reset_tb;
             power_down = 1'b0;
             request = 1'b1;
             branch = 3'd1;
-            window_cycles = 13'd200;
+            window_cycles = 13'd500;
             wait (pd === 1'b0);
             #(1500.0 + index * 7.3);
             rst_n = 1'b0;
