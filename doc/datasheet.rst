@@ -444,6 +444,15 @@ least 10 us of sleep before the next release. The counter discards the
 first period after release and counts whole periods and clocks from the
 second edge.
 
+The host raises request and holds it until busy rises. Every request is
+taken, power_down or not, so ready falls on the next clock and the old
+result is gone. A request under power_down reads ABORTED without a release.
+Status reads NO_CONVERSION while busy. A request still high when ready
+rises starts the next conversion at once, so ready then lasts one clock.
+The least window is 500 cycles (10 us), which holds the third edge of the
+slowest valid sensor (50 pF at ss) by cycle 447. A shorter window reads
+NO_CONVERSION without a release.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 14 58
@@ -456,19 +465,22 @@ second edge.
      - 50 MHz conversion clock, asynchronous reset active low
    * - request, branch[2:0]
      - input
-     - start a conversion of the sel code branch when idle
+     - start a conversion of the sel code branch when idle, held until
+       busy rises
    * - power_down
      - input
-     - the host's power-down, which ends a window early
+     - the host's power-down, which ends a window early and makes a
+       request read ABORTED
    * - window_cycles[12:0]
      - input
-     - window length in clocks, 5000 for 100 us
+     - window length in clocks, at least 500, and 5000 for 100 us
    * - busy, ready
      - output
-     - converting, and a result held until the next request
+     - converting, and a result held until the clock after the next
+       request
    * - status[2:0]
      - output
-     - the result's status, below
+     - the result's status, below, and NO_CONVERSION while busy
    * - n_periods[15:0], n_clocks[15:0]
      - output
      - the counts, zero unless status is OK
@@ -491,7 +503,7 @@ second edge.
      - mean period inside the branch's range
    * - 1
      - NO_EDGES
-     - fewer than two edges in the window
+     - fewer than three edges in the window, so no whole period
    * - 2
      - TOO_FAST
      - mean period under 80 ns
@@ -501,15 +513,17 @@ second edge.
        (resistive)
    * - 4
      - NO_CONVERSION
-     - code 6 or 7, and the value after reset
+     - no result (code 6 or 7, a window under 500 cycles, a conversion
+       under way, or reset)
    * - 5
      - ABORTED
-     - power_down before the window ended
+     - power_down before the window ended, or at the request
 
 A bad sensor reads as a status, never as a plausible value. No edges
 means a shorted or open resistive sensor or a shorted capacitive one. Too
 fast means a resistive sensor near a short, whose oscillator runs faster
-than the clock can sample, found by an edge divider clocked by osc_out. Out
+than the clock can sample, found by an edge divider clocked by osc_out and
+held clear through power-down, so that each window counts from zero. Out
 of range means a mean period outside the branch's range, which an open
 capacitive sensor gives. Codes 6 and 7 read as no conversion.
 
@@ -523,7 +537,7 @@ capacitive sensor gives. Codes 6 and 7 read as no conversion.
    * - Count error with the model at 5, 10 and 50 pF
      - 1 count
      - 0 counts
-   * - Logic bench failures
+   * - Logic bench failures (38 cases, 518 checks)
      - 0
      - 0
    * - Unknown outputs after reset
@@ -531,17 +545,20 @@ capacitive sensor gives. Codes 6 and 7 read as no conversion.
      - 0
    * - Worst setup slack, slow and fast, 5% derate
      - 0 ns
-     - 1.043 ns
+     - 1.059 ns
    * - Worst hold slack, slow and fast, 5% derate
      - 0 ns
-     - 0.112 ns
+     - 0.123 ns
    * - Detailed-routing violations
      - 0
      - 0
 
-The flow is the kit's stock OpenROAD flow at 50 MHz on ihp-sg13g2
-(``flow/flow.tcl``). The rst_n input has no synchroniser inside the block,
-so the host releases it from a register on clk while pd is high.
+The first three figures are from ``signoff sim signoff/rcdc.toml logic
+--corner tt_1p20V_27C`` (model) and the flow's from ``make flow`` (routed
+logic), both on commit 5541042. The flow is the kit's stock OpenROAD flow
+at 50 MHz on ihp-sg13g2 (``flow/flow.tcl``). The rst_n input has no
+synchroniser inside the block, so the host releases it from a register on
+clk while pd is high.
 
 Layout
 ------

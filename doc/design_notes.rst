@@ -1054,8 +1054,8 @@ read zero unless the status is OK.
      - period inside the branch's range
    * - 1
      - NO_EDGES
-     - fewer than two edges in the window (a shorted or open resistive
-       sensor, a shorted capacitive one)
+     - fewer than three edges in the window, so no whole period (a shorted
+       or open resistive sensor, a shorted capacitive one)
    * - 2
      - TOO_FAST
      - mean period under 4 clocks, as an edge divider clocked by osc_out
@@ -1065,10 +1065,11 @@ read zero unless the status is OK.
      - mean period outside the branch's limits (an open capacitive sensor)
    * - 4
      - NO_CONVERSION
-     - code 6 or 7, and the value after reset
+     - no result (code 6 or 7, a window under 500 cycles, a conversion
+       under way, or reset)
    * - 5
      - ABORTED
-     - the host's power_down before the window ended
+     - the host's power_down before the window ended, or at the request
 
 The limits compare twice n_clocks with n_periods times a constant in
 10 ns units, so no divider is needed. They come from the periods of the
@@ -1110,9 +1111,11 @@ The logic bench runs the sequencer and counter around the real-number model
 with its typical parameters. Where an edge must sit on a given cycle, or a
 rate must pass what the model gives, the bench drives osc_out itself. Its
 expected counts pass the recorded edges through the counter's 20 ns
-sampling. ``signoff sim`` of the bench at tt_1p20V_27C on commit e73acca
-gave the figures below, and the open capacitive sensor read 282 periods in
-4967 clocks there, 352 ns or 0.57 of the 5 pF period.
+sampling. Each case prints what it checks, and a case with any failed
+check is listed as a miss at the end. ``signoff sim signoff/rcdc.toml logic
+--corner tt_1p20V_27C`` on commit 5541042 gave the figures below, and the
+open capacitive sensor read 282 periods in 4967 clocks there, 352 ns or 0.57
+of the 5 pF period.
 
 .. list-table::
    :header-rows: 1
@@ -1123,19 +1126,21 @@ gave the figures below, and the open capacitive sensor read 282 periods in
    * - count_error_max (5, 10 and 50 pF)
      - 0 counts
      - at most 1
-   * - failures (326 checks)
+   * - failures (38 cases, 518 checks, no case missed)
      - 0
      - 0
    * - reset_unknowns (96 cases of rcdc_logic, 12 of rcdc_counter)
      - 0
      - 0
    * - CPU
-     - 4.1 s
+     - 5.05 s
      -
 
 The planted fault range_branch_boundary judges R0 against the capacitive
-limits. On a patched copy of the same commit the bench read failures = 2,
-both at R0 with 8.2 kOhm, which read OUT_OF_RANGE.
+limits. On a patched copy of the same commit (``tclsh scripts/logic.tcl``)
+the bench read failures = 2 and missed one case, R0 with 8.2 kOhm, which
+read OUT_OF_RANGE. The patch was made again against that commit's
+sequencer, whose lines had moved.
 
 The first release after reset came 9985 ns after the reset was released
 (the logic bench of commit 1816096 on the sequencer of commit a9bb3ef). The sleep count released at 500 clock edges
@@ -1160,6 +1165,64 @@ ready rises, so the poll missed it and the run took 38 CPU seconds waiting
 (a run outside CI).
 The test now drops the request when busy rises and polls each clock, and
 the run takes about 2 CPU seconds.
+
+The host interface and the status codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design review's rows N9 to N12 found four failures of the host
+interface. Each now has its case in the logic bench. The bench of commit
+5541042 was run on the sequencer and logic of commit 565d75a, before the fixes
+(``tclsh scripts/logic.tcl`` on a copy), and read failures = 57 with 34 of
+38 cases missed, 43 of the failures at releases where the edge divider had
+not been cleared. On commit 5541042 the same bench read 0 failures and no
+missed case.
+
+A request while power_down was high was dropped, and the last result stayed
+valid. In the case that shows it, C1 read OK with 111 periods in 4894
+clocks, and a request for R1 under power_down then left ready high with
+status OK and those counts, so a host read C1's counts as R1's. The old
+bench even checked that such a request was ignored. The sequencer now takes
+every request, which clears ready on the next clock, and a request under
+power_down reads ABORTED without a release. The case checks that the
+result stays ABORTED with zero counts for 700 clocks after power_down
+falls.
+
+With request held high, ready lasted one clock, and the next clock read
+status OK with zero counts, because status kept its old value while the
+counts are gated by ready. Status now moves to NO_CONVERSION whenever a
+request is taken, so it reads no result while busy. A held request still
+starts the next conversion as ready rises, which keeps back-to-back
+conversions, and the port tables say that ready then lasts one clock.
+Before the fix the case read status OK with 0 periods on the clock after
+each ready.
+
+Windows under 32 cycles gave a too-fast threshold of zero, and the edge
+divider kept its count from one window to the next, so a short window
+read NO_EDGES or TOO_FAST by history, as a broken sensor would. The least
+window is now 500 cycles (10 us). The slowest valid sensor (50 pF at ss,
+3364 ns, its first edge at 0.64 of a period) gives its third edge by cycle
+447, and the too-fast threshold is then 15 divider toggles. A shorter
+window reads NO_CONVERSION without a release, where 499 cycles had read OK
+and 31 and 0 cycles NO_EDGES. pd now holds the divider clear through
+power-down, and the bench checks that it is zero at every release. Eight
+windows of 127 edges 70 ns apart, on the threshold's step, read TOO_FAST
+seven times and OUT_OF_RANGE once before the fix, and OUT_OF_RANGE every
+time after it. The reset test's conversions grew from 200 to 500 cycles
+to stay above the least window.
+
+The documents said that fewer than two edges read NO_EDGES, but periods
+count from the second edge, so two edges read NO_EDGES and three read OK
+with one period, as the two new cases show. The overview, the datasheet,
+these notes and the sequencer's comment now say fewer than three. The
+constraint's false path on the divider's reset claimed that osc_out was
+still when that reset was released, which a short reset in a window does
+not give. Reset sets pd, which now holds the divider clear as well, so the
+clear is released only at the clk edge that lowers pd, while the macro
+holds osc_out low. An edge that races that release would start the divider from another
+count, which moves the toggle count by at most one, and only the divider's
+top bit crosses into clk, through two flops. The constraint gives both
+reasons, and the path from clk to the divider's clear is false for the
+same ones.
 
 Real-number model
 -----------------
@@ -1282,7 +1345,7 @@ osc_out                                               clock osc of 2 ns, asynchr
 osc to clk (both synchronisers)                       at most 2 ns without clock latency, no hold check
 rst_n, request, branch, power_down, window_cycles     input delay 0.2 to 4.0 ns from the mean register clock
 every output, pd and sel included                     output delay 0 to 4.0 ns from the mean register clock
-rst_n to the edge divider                             false path, released while pd holds osc_out still
+rst_n and clk to the edge divider's clear             false path, released as pd falls, one bit crosses
 ===================================================== ==========================================================
 
 The port delays count from the mean clock arrival at the registers, so
@@ -1293,17 +1356,20 @@ of padding on each side.
 ================================ ============================================
 Figure                           Value
 ================================ ============================================
-worst setup slack                1.043 ns (slow, the edge divider at 2 ns)
+worst setup slack                1.059 ns (slow, the edge divider at 2 ns)
 worst setup slack on clk         12.892 ns (slow)
-worst hold slack                 0.112 ns (fast, synchroniser flop to flop)
+worst hold slack                 0.123 ns (fast, synchroniser flop to flop)
 detailed-routing violations      0
-standard cells (no fillers)      2,182 in 27,773 um2, 163 registers
-die                              300 um by 300 um
-CPU seconds                      338, of which 251 in detailed routing
+standard cells (no fillers)      2,205 in 28,034 um2, 163 registers
+die                              297 um by 297 um
+CPU seconds                      402, of which 301 in detailed routing
 ================================ ============================================
 
-The figures come from ``signoff sim signoff/rcdc.toml flow --corner
-tt_1p20V_27C -j 1 --samples 0`` on commit 407be8e.
+The figures come from ``make flow`` on commit 5541042, which added the
+divider's clear from pd and the least window. The run before them
+(``signoff sim signoff/rcdc.toml flow --corner tt_1p20V_27C -j 1 --samples
+0`` on commit 407be8e) gave 1.043 and 0.112 ns of slack, 2,182 cells and
+338 CPU seconds.
 
 The first run of rcdc_logic (``make flow`` on commit ae7a418) took 590 CPU
 seconds, 486 of them in detailed routing. One Metal3 spacing violation

@@ -5,7 +5,7 @@
 // length W: the first edge acted on in cycles 1 to W is discarded, and periods
 // and clocks are counted from the second one to the last one. At cycle W the
 // counts are loaded and done rises; they hold until done at the next release,
-// so a window with fewer than two edges reads n_periods = 0 and n_clocks = 0.
+// so a window with fewer than three edges reads n_periods = 0 and n_clocks = 0.
 
 `timescale 1ns / 1ps
 

@@ -127,9 +127,10 @@ and a drive pin that a parked driver holds low.
 | n_periods[15:0], n_clocks[15:0] | output | whole periods from the second counted edge, and the clocks across them; change only when done rises |
 | done | output | high from the end of the window until pd rises |
 
-A window with fewer than two edges reads n_periods = 0. The whole-circuit
-sequence bench uses 500-cycle windows after its first conversion, to fit its
-CPU budget, and every other figure comes from 100 us windows.
+A window with fewer than three edges reads n_periods = 0, since periods
+count from the second edge. The whole-circuit sequence bench uses 500-cycle
+windows after its first conversion, to fit its CPU budget, and every other
+figure comes from 100 us windows.
 
 ## Ports of rcdc_logic
 
@@ -138,17 +139,24 @@ host requests a conversion with a branch code, and the sequencer changes
 sel only while pd is high, releases pd for one window, raises it again at
 done and sleeps at least 10 us (501 clocks) before the next release.
 
+The host raises request and holds it until busy rises. Every request is
+taken, so ready falls and the old result is gone on the next clock, and a
+request under power_down reads ABORTED without a release. A request still
+high when ready rises starts the next conversion at once, so back-to-back
+conversions keep a ready of one clock each, and status reads NO_CONVERSION
+while busy.
+
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | 50 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low, released from a register on clk |
-| request | input | starts a conversion of branch when the sequencer is idle |
+| request | input | starts a conversion of branch when the sequencer is idle, under power_down too, and is held until busy rises |
 | branch[2:0] | input | the sel code of the request |
-| power_down | input | the host's power-down; it ends a window early, which reads ABORTED |
-| window_cycles[12:0] | input | window length in clocks; 5000 gives the 100 us conversion |
-| busy | output | high from the request until the result is in |
-| ready | output | high from the result until the next request |
-| status[2:0] | output | the result's status, below |
+| power_down | input | the host's power-down, which ends a window early and makes a request read ABORTED without a release |
+| window_cycles[12:0] | input | window length in clocks, at least 500 (10 us), and 5000 for the 100 us conversion. A shorter window reads NO_CONVERSION without a release |
+| busy | output | high from the clock after the request until the result is in |
+| ready | output | high from the result until the clock after the next request, so one clock while request stays high |
+| status[2:0] | output | the result's status, below, and NO_CONVERSION while busy |
 | n_periods[15:0], n_clocks[15:0] | output | the counts, zero unless status is OK |
 | osc_out | input | from the macro |
 | pd, sel[2:0] | output | to the macro |
@@ -156,15 +164,18 @@ done and sleeps at least 10 us (501 clocks) before the next release.
 | Status | Name | Meaning |
 |---|---|---|
 | 0 | OK | mean period inside the branch's range |
-| 1 | NO_EDGES | fewer than two edges in the window (shorted or open resistive sensor, shorted capacitive sensor) |
-| 2 | TOO_FAST | mean period under 80 ns, counted by an edge divider clocked by osc_out (resistive sensor near a short) |
+| 1 | NO_EDGES | fewer than three edges in the window, so no whole period (shorted or open resistive sensor, shorted capacitive sensor) |
+| 2 | TOO_FAST | mean period under 80 ns, counted by an edge divider clocked by osc_out and cleared through power-down (resistive sensor near a short) |
 | 3 | OUT_OF_RANGE | mean period outside the branch's range (open capacitive sensor) |
-| 4 | NO_CONVERSION | code 6 or 7, and the value after reset |
-| 5 | ABORTED | power_down before the window ended |
+| 4 | NO_CONVERSION | no result (code 6 or 7, a window under 500 cycles, a conversion under way, or reset) |
+| 5 | ABORTED | power_down before the window ended, or at the request |
 
 The ranges are 470 to 3840 ns on the capacitive branches and 200 to
 2340 ns on the resistive ones, 1.11 to 1.17 times beyond the valid periods
 at the three corners.
+The least window of 500 cycles holds the third edge of the slowest valid
+sensor (50 pF at ss, 3364 ns) by cycle 447, and gives the too-fast check a
+threshold of 15 divider toggles.
 
 ## Use
 
