@@ -575,7 +575,8 @@ Each change was judged on the same waveforms where it could be.
   place of eight points. On the same eight waveforms at typical
   (``make char-cap_points``) the five points gave 0.1486% against 0.1519%,
   -0.0033 points, with the worst point at 5 pF in both. The resistive line
-  keeps its eight points.
+  kept its eight points then, and fits six since the model and the logic
+  joined the sign-off (see the section on CPU seconds with the model).
 - Step control. The capacitive benches leave trtol at ngspice's default of
   7, which moved the 10 pF period by +0.005% and cut its CPU by 17% in an
   8 us run at typical, and moved the power figure by -0.02%. The resistive

@@ -373,3 +373,158 @@ Review of the logic around the counter
        beyond the valid ends at the corners.
      - ``logic_bench`` (the model with C1 open); the planted fault
        range_branch_boundary
+
+Review of the drawn leaves, the model and the logic
+---------------------------------------------------
+
+The landing that drew six leaves and added the model, the logic and the
+datasheet was reviewed by running its CI on a clean clone with an empty
+HOME, by reading every leaf netlist, the layout and extraction scripts and
+the sign-off files with short runs at one corner, by reading the logic
+with short Icarus runs, and by profiling the CPU of a whole-circuit run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - CI failed with every configuration passing, because the CPU report
+       summed measured seconds against 12,000, and the same deck took 198
+       and 293 CPU seconds at two machine loads with the same counts.
+     - high
+     - CI gates on ngspice's own counts, each iteration charged by the
+       devices it loads and the matrix it factors, and the steps outside
+       ngspice at their calibrated idle seconds. The seconds are printed
+       and gate nothing.
+     - the counted budget in ``.ci/run`` (``scripts/cpu_report.tcl`` and
+       its tests in ``tests/cpu_report.test``)
+   * - N2
+     - The clamp's upper stack was forward biased up to 0.411 V at the top
+       of the swing at ff_1p32V_125C, against 0.22 V a diode.
+     - medium
+     - CLAMP_FIX
+     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``; the creep record
+       (``make char-creep``, outside CI)
+   * - N3
+     - Whole-circuit figures were marked "extracted" where the sign-off says
+       "met on the schematic".
+     - medium
+     - The datasheet and README call them schematic with the drawn leaves
+       extracted. The core is drawn whole next.
+     - the kind column of the datasheet; not built yet for the core's own
+       configuration
+   * - N4
+     - The self-biased bias cell's start-up was shown only outside CI.
+     - medium
+     - A bench for the locked bias_startup row at every corner.
+     - ``bias_startup`` in ``signoff/rcdc.toml``
+   * - N5
+     - vref followed DVDD through the divider switch's gate, about 0.07% of
+       gain between DVDD at 1.08 and 1.32 V.
+     - low
+     - N5_FIX
+     - N5_COVER
+   * - N6
+     - The model-moving fault reran cap_linearity at every corner (631 CPU
+       seconds), and the model figure it moved was shown only by a hand run.
+     - low
+     - N6_FIX
+     - N6_COVER
+   * - N7
+     - The comparator's bench reached its operating point only through the
+       transient fallback, which leaves the latch where it falls.
+     - low
+     - N7_FIX
+     - ``sense_residual`` of ``signoff/rcdc_sense.toml``, whose log carries
+       no fallback note
+   * - N8
+     - Extraction couplings make a drawn core dear with the default solver,
+       while KLU stopped one convert and xtrtol was unscored.
+     - high
+     - N8_FIX
+     - ``make convergence`` with each lever (design notes); the core's
+       equivalence table is not built yet
+   * - N9
+     - A request under power_down was dropped and the last result stayed
+       valid, so the host could read C1's counts as R1's.
+     - medium
+     - Every request is taken and clears ready. One under power_down reads
+       ABORTED without a release.
+     - ``logic_bench`` (a request for R1 under power_down after C1 read OK)
+   * - N10
+     - With request held high, ready lasted one clock and status then read
+       OK with zero counts.
+     - medium
+     - Status reads NO_CONVERSION from the moment a request is taken. The
+       one-clock ready of a held request is documented.
+     - ``logic_bench`` (request held high)
+   * - N11
+     - Windows under 32 cycles read NO_EDGES or TOO_FAST by the edge
+       divider's history.
+     - low
+     - A least window of 500 cycles, below which a request reads
+       NO_CONVERSION, and the divider held clear through power-down.
+     - ``logic_bench`` (windows of 500, 499, 31 and 0 cycles, eight equal
+       trains on the too-fast threshold, the divider at zero at every
+       release)
+   * - N12
+     - The documents said "fewer than two edges" where three are needed,
+       and the reset false path's comment gave a reason a short reset does
+       not guarantee.
+     - low
+     - The documents say "fewer than three edges", and the constraint's
+       comment gives the true reason (one divider bit crosses, through two
+       flops).
+     - ``logic_bench`` (windows with exactly two and three edges); the
+       documents
+
+A reviewer who had no part in the fixes then read the changed plan (the
+core drawn whole with the gate and bias moved up, the coupling policy, the
+counted budget, the clamp row, the vref budget and the bias row) and ran
+two DC decks of one pnpMPA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - No stack of p+/n-well or isolated p-well junctions holds 0.22 V a
+       junction at ff_1p32V_125C, because each junction is also a bipolar
+       into the substrate and passes 1/(1 + beta) of its current on.
+     - high
+     - Q1_FIX
+     - ``clamp_forward`` at every corner
+   * - Q2
+     - A budget on iterations and matrix size alone misses device cost, the
+       steps outside ngspice were not counted, and a slower machine turns
+       12,000 idle seconds into 125 minutes on 2 cores.
+     - high
+     - Each iteration is charged by the devices it loads by type and by the
+       non-zeros it factors, the steps outside ngspice at their idle
+       seconds, and the whole CI stands for at most 11,000 idle seconds.
+     - the counted budget in ``.ci/run``; ``tests/cpu_report.test`` (a run
+       whose devices double costs more at the same iteration count)
+   * - Q3
+     - Moving the gate and bias out of the core breaks the model bench's
+       probes and the Cboost fault's patch.
+     - medium
+     - The model-moving fault is planted in the gate, which stays
+       schematic. The probes move to labels when the core is drawn.
+     - the planted fault Q3_FAULT; not built yet for the labelled probes
+   * - Q4
+     - The drawn clamp cannot carry its stand-in devices through Magic and
+       netgen.
+     - medium
+     - Q4_FIX
+     - the clamp's LVS and its row on the extracted netlist in
+       ``signoff/rcdc_clamp.toml``
