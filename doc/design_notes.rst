@@ -1006,6 +1006,56 @@ every configuration in 11,507 CPU seconds (res_linearity 1,310, crosstalk
 227). The margin to the budget is 4%, less than the day-to-day spread of
 this machine, so the next row that joins the sign-off must pay for itself.
 
+Counted CPU budget
+------------------
+
+CI gated on measured CPU seconds until commit 22d01d7, and those move with
+the machine's load. The same convert deck took 198 and 293 CPU seconds at
+two loads with the same 24,890 time points and 68,676 iterations, and one
+landing whose every configuration passed failed CI on the sum alone. The
+whole of CI now stands for at most 11,000 CPU seconds of an idle machine of
+this kind, builds, DRC, LVS, extraction and the flow included, and the
+gate reads what does not move with the load.
+
+Every ngspice run of the sign-off prints its counts after each circuit load
+(``benches/include/counts.spice``: iterations, time points, equations and
+the matrix's non-zeros) and its devices by type once
+(``benches/include/inventory.spice``). ``scripts/cpu_report.tcl`` charges a
+run
+
+    run + sum over loads of [ iterations x (sum of device weights x count
+    + non-zero weight x non-zeros) + point weight x time points ]
+
+and each step outside ngspice (the build, the Tcl, counter and model
+tests, signoff's own DRC, LVS and extraction in each configuration, and the
+part of each command bench outside ngspice, such as the OpenROAD flow) its
+calibrated idle seconds from ``scripts/cpu_steps.tcl``. A merged finger is
+one device in the inventory, so the reduced extraction costs less than
+signoff's own at the same iteration count, as it does in CPU seconds.
+
+ngspice's counts run on across analyses until a reset reloads the circuit,
+so a second analysis on the same load is charged its difference. Sparse 1.3
+prints its total non-zeros as 0 on a transient, while its original and
+fill-in counts are right, and KLU prints the total with a fill-in of 0, so
+the report reads the larger of the two sums and fails a run whose matrix
+reads no non-zeros after any iteration. A log without counts, inventory or
+solver line, an unparsed count, a device type with no weight, a missing
+run folder and a configuration or command bench with no calibrated cost
+each fail the report. The measured seconds stay printed beside each run,
+with their sum and each configuration's user and system seconds, and gate
+nothing.
+
+The device weights come from the unit decks of ``char/cpu_units``, each of
+several hundred devices of one type (PSP103 inverters, rppd and rhigh
+segments, npn13G2 and pnpMPA diodes, kit diodes, an RC ladder), which give
+each type's cost an iteration. XSPICE code models take the MOS weight. The
+non-zero weight of each solver, the point weight and the run weight are
+then fitted to the runs of a sign-off, each equation weighed by the square
+root of its seconds (``make cpu-calibrate``, ``scripts/cpu_calibrate.tcl``,
+which writes ``scripts/cpu_weights.tcl``).
+
+CALIBRATION_RUN_TEXT
+
 Datasheet runs outside CI
 -------------------------
 
