@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pd_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=avss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avss}
-T {pd inverter, drives the 10u divider switch} 40 40 0 0 0.2 0.2 {}
+T {pd inverter, DVDD side of the shifter} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPDP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 lab=pd_n}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pd}
@@ -584,10 +584,22 @@ C {lab_pin.sym} 800 2770 0 1 {name=l449 lab=vref_c}
 C {lab_pin.sym} 800 2830 0 1 {name=l450 lab=vref_bottom}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=MVSW l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2770 0 1 {name=l451 lab=vref_bottom}
-C {lab_pin.sym} 1180 2800 0 0 {name=l452 lab=pd_n}
+C {lab_pin.sym} 1180 2800 0 0 {name=l452 lab=vref_on}
 C {lab_pin.sym} 1220 2830 0 1 {name=l453 lab=avss}
 C {lab_pin.sym} 1220 2800 0 1 {name=l454 lab=avss}
-T {divider switch at the bottom, driven at DVDD with no shifter delay} 1240 2840 0 0 0.2 0.2 {}
+T {divider switch at the bottom} 1240 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=MVONN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 1 {name=l455 lab=vref_on}
+C {lab_pin.sym} 380 3000 0 0 {name=l456 lab=pd_a}
+C {lab_pin.sym} 420 3030 0 1 {name=l457 lab=avss}
+C {lab_pin.sym} 420 3000 0 1 {name=l458 lab=avss}
+T {The switch's on-resistance is part of the ratio, so its gate swings to AVDD, not DVDD.} 440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3000 0 0 {name=MVONP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3030 0 1 {name=l459 lab=vref_on}
+C {lab_pin.sym} 780 3000 0 0 {name=l460 lab=pd_a}
+C {lab_pin.sym} 820 2970 0 1 {name=l461 lab=avdd}
+C {lab_pin.sym} 820 3000 0 1 {name=l462 lab=avdd}
+T {into the 10u switch gate} 840 3040 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=pd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=sel2}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=sel1}

@@ -167,6 +167,22 @@ while run < 3
   let vref_settle_ns = (t_settle - t_pd)*1e9
   let vref_ratio = vref_final/avdd_level
 
+  * the same to 0.01%, vref's budget at the first counted edge
+  let vref_high_fine = vref_final*1.0001
+  let vref_low_fine = vref_final*0.9999
+  let t_upper_fine = -1
+  meas tran t_upper_fine when v(vref)=$&vref_high_fine fall=last from=$&t_pd to=$&t_end
+  let t_settle_fine = t_upper_fine
+  let t_lower_fine = 0
+  if vref_min < vref_low_fine
+    let t_lower_fine = -1
+    meas tran t_lower_fine when v(vref)=$&vref_low_fine rise=last from=$&t_pd to=$&t_end
+    if t_lower_fine > t_settle_fine
+      let t_settle_fine = t_lower_fine
+    end
+  end
+  let vref_settle_fine_ns = (t_settle_fine - t_pd)*1e9
+
   * bias after release, to 1% of its value 1.4 us later
   let nbias_final = -1
   meas tran nbias_final find v(nbias) at=$&t_end
@@ -192,6 +208,9 @@ while run < 3
   if (vref_min < 0) or (nbias_final < 0) or (t_nbias < 0) or (t_lower = -1)
     let missing = missing + 1
   end
+  if (t_upper_fine < 0) or (t_lower_fine = -1)
+    let missing = missing + 1
+  end
   if (i_active = -1) or (i_sleep_avdd = -1) or (i_sleep_dvdd = -1)
     let missing = missing + 1
   end
@@ -199,6 +218,7 @@ while run < 3
   if run = 0
     echo "decode_errors = $&errors"
     echo "vref_settle_ns = $&vref_settle_ns"
+    echo "vref_settle_fine_ns = $&vref_settle_fine_ns"
     echo "vref_ratio = $&vref_ratio"
     echo "nbias_v = $&nbias_final"
     echo "nbias_settle_ns = $&nbias_settle_ns"
@@ -214,6 +234,8 @@ while run < 3
     echo "cross_dvdd_v = $&dvdd_level"
     echo "cross_decode_errors = $&errors"
     echo "cross_vref_settle_ns = $&vref_settle_ns"
+    echo "cross_vref_settle_fine_ns = $&vref_settle_fine_ns"
+    echo "cross_vref_ratio = $&vref_ratio"
     echo "cross_sleep_avdd_ua = $&sleep_avdd_ua"
     echo "cross_sleep_dvdd_ua = $&sleep_dvdd_ua"
     echo "cross_sleep_ua = $&sleep_ua"

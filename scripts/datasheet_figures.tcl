@@ -25,6 +25,17 @@ switch -- $command {
             error "no run at 1.2 V"
         }
         puts [format "supply_pct_per_v = %.4f" [expr {[dict get $fit slope] / $nominal * 100.0}]]
+        # AVDD and DVDD moved together
+        set points [periods::points_of_folder [file join $folder both] wave_]
+        if {[llength $points] != 3} {
+            error "the runs with both supplies need three points"
+        }
+        set fit [periods::fit_line $points]
+        foreach point $points {
+            lassign $point volts period
+            puts [format "period_ns_at_both_%sV = %.4f" $volts [expr {$period * 1e9}]]
+        }
+        puts [format "both_supplies_pct_per_v = %.4f" [expr {[dict get $fit slope] / $nominal * 100.0}]]
         foreach point [periods::points_of_folder [file join $folder leak] wave_] {
             lassign $point megohms period
             puts [format "leak_shift_pct_at_%sMohm = %.4f" $megohms [expr {($period - $nominal) / $nominal * 100.0}]]

@@ -1,13 +1,20 @@
 #!/usr/bin/env tclsh
 # Runs one plain deck at one corner outside signoff, for block characterisation
-# and the recorded runs. Usage: tclsh scripts/run_deck.tcl DECK CORNER ?RUNDIR?
+# and the recorded runs. Usage: tclsh scripts/run_deck.tcl ?-signoff_netlists? DECK CORNER ?RUNDIR?
+# With -signoff_netlists the drawn leaves come from the reduced extractions
+# that signoff/rcdc.toml names, as in the sign-off's whole-circuit runs.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts corners.tcl]
 
+set signoff_netlists 0
+if {[lindex $argv 0] eq "-signoff_netlists"} {
+    set signoff_netlists 1
+    set argv [lrange $argv 1 end]
+}
 lassign $argv deck corner rundir
 if {$deck eq "" || $corner eq ""} {
-    puts stderr "usage: run_deck.tcl DECK CORNER ?RUNDIR?"
+    puts stderr "usage: run_deck.tcl ?-signoff_netlists? DECK CORNER ?RUNDIR?"
     exit 2
 }
 if {![dict exists $corners $corner]} {
@@ -43,8 +50,29 @@ if {![regexp -line {^options = "(.*)"$} $configuration -> options]} {
 }
 lappend header ".options $options"
 
-# leaf netlists from xschem
+# leaf netlists from xschem, or the extractions of the drawn leaves
+set extracted [dict create]
+if {$signoff_netlists} {
+    foreach block [lrange [split [string map [list {[[cell]]} \x01] $configuration] \x01] 1 end] {
+        if {[regexp -line {^name = "([^"]+)"} $block -> name]
+            && [regexp -line {^extracted = "([^"]+)"} $block -> path]} {
+            dict set extracted $name [file join $root $path]
+        }
+    }
+    if {[dict size $extracted] == 0} {
+        puts stderr "run_deck: no extracted cell in signoff/rcdc.toml"
+        exit 2
+    }
+}
 foreach cell [lsort [glob -nocomplain [file join $root build xschem *.spice]]] {
+    set name [file rootname [file tail $cell]]
+    if {[dict exists $extracted $name]} {
+        set cell [dict get $extracted $name]
+        if {![file exists $cell]} {
+            puts stderr "run_deck: $cell is missing; make extract-reduced"
+            exit 2
+        }
+    }
     lappend header ".include $cell"
 }
 

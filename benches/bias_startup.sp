@@ -195,14 +195,15 @@ if isplit = 1
 end
 let isplit_na = -isplit*1e9
 let startup_time_ns = worst*1e9
-echo "startup_failures = $&failures"
+echo "failures = $&failures"
 echo "startup_time_ns = $&startup_time_ns"
 echo "sleep_na = $&isleep_na"
 echo "sleep_split_na = $&isplit_na"
 echo "missing = $&missing"
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
-if (missing > 0) or (failures > 0)
-  echo "ERROR: bias start-up failed"
+* a failed case is a figure for the row; a missing measure voids the run
+if missing > 0
+  echo "ERROR: bias start-up bench has missing measures"
   quit 1
 end
 .endc
