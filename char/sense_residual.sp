@@ -7,8 +7,11 @@ sense comparator residual against ideal exponentials
 
 * Ten self-biased copies need more than ngspice's default 100 iterations for
 * their operating point at ss, -40 C, and would otherwise fall back to a
-* transient one.
-.options itl1=500
+* transient one. On the extracted cell the default sparse solver also met
+* singular matrices at the joints between rhigh segments in gmin stepping,
+* and every operating point fell back to a transient one at ss, -40 C,
+* which leaves the latches where that run put them. KLU pivots past them.
+.options itl1=500 klu
 
 * reference as from the gate cell; each copy has its own bias cell, because
 * in the core only one comparator loads nbias

@@ -14,9 +14,10 @@ if {$rundir eq ""} {
     set rundir [file join $root build model trip $corner]
 }
 
-# A trip ratio off by 1e-4 moves the period at 10 pF by about 0.02%, a
-# twenty-fifth of the model agreement limit; past that the committed
-# parameters no longer stand for the circuit and make model-params is due.
+# The period moves by about 1.4% for each 1% of AVDD that the trip point
+# moves, so 1e-4 of trip ratio is about 0.014%, a thirty-fifth of the model
+# agreement limit. Past that the committed parameters no longer stand for
+# the circuit, and make model-params is due.
 set tolerance 1e-4
 
 proc fail {message} {
