@@ -179,8 +179,11 @@ save @n.xreplica.nsg13_hv_nmos[vdss]
 set gain_found = -1
 set margin_found = -1
 op
+* The sweep starts 50 mV above the trip point. From 20 mV above, its first
+* point, the comparator just enabled and near its decision, fell back to a
+* transient operating point at ss, -40 C.
 let sweep_low = 0.8*v(supply) - 0.02
-let sweep_high = 0.8*v(supply) + 0.02
+let sweep_high = 0.8*v(supply) + 0.05
 let enable = v(supply)
 alter ven9 dc = $&enable
 dc vnode9 $&sweep_high $&sweep_low -0.25m
