@@ -30,7 +30,9 @@ demo: build
 tcl-test:
 	tclsh tests/all.tcl
 
-# the whole circuit, then each drawn leaf on its own; the CPU report runs
+# the whole circuit, then each drawn leaf on its own; signoff prints only
+# what a fault's own test was to print, so the model figures of that test
+# on the patched copy are printed from its log. The CPU report runs
 # whatever the verdicts, and fails over 12,000 s
 SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost
 signoff: build
@@ -39,6 +41,13 @@ signoff: build
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 || status=1; \
 	  cat build/signoff/$$config.log; \
+	done; \
+	echo "== model figures of the planted faults' own tests, on the patched copies"; \
+	logs=$$(ls build/signoff/rcdc/faults/*/command.log 2>/dev/null); \
+	if [ -z "$$logs" ]; then echo "no planted fault's command log"; status=1; fi; \
+	for log in $$logs; do \
+	  echo "$$(basename $$(dirname $$log))"; \
+	  grep -E '^[a-z_]+ = |^model_trip: ' $$log || status=1; \
 	done; \
 	echo "== CPU seconds of the sign-off's simulations"; \
 	tclsh scripts/cpu_report.tcl $(addprefix build/signoff/,$(SIGNOFF_CONFIGS)) || status=1; \
