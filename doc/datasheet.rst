@@ -250,9 +250,16 @@ Sensitivities
    * - Sensitivity
      - Value
      - Run
-   * - Period against AVDD at 10 pF, typical
-     - -1.86%/V
+   * - Period against AVDD at 10 pF, typical, DVDD at 1.2 V
+     - -2.16%/V
      - ``make char-supply_leak``, schematic
+   * - Period against AVDD and DVDD moved together at 10 pF, typical
+     - -2.15%/V
+     - ``make char-supply_leak``, schematic
+   * - vref ratio as DVDD goes from 1.32 to 1.08 V, AVDD at 1.32 V,
+       ss, -40 C
+     - under 1e-6
+     - ``char/gate.sp`` at ss_1p32V_m40C, schematic
    * - Period shift from a 10 MOhm leak across a 10 pF sensor
      - +0.19%
      - ``make char-supply_leak``, schematic
@@ -279,9 +286,13 @@ Sensitivities
      - ``make crossings``, schematic
 
 The make targets above ran outside CI on the schematics of commit 5550fd3
-and 0668397 (the crossings), as the design notes record. The trip point is
-a ratio of AVDD, so the supply moves the period only
-through the loop delay and the drivers. A leak across a capacitive sensor
+and 0668397 (the crossings), and the supply and gate runs on those of
+commit 9a1ed36 and afcd6dd, as the design notes record. The trip point is
+a ratio of AVDD, so AVDD moves the period only through the loop delay, the
+drivers and the on-resistance of the divider's power-down switch, whose
+gate swings to AVDD. DVDD supplies only the output buffer and the inputs'
+first inverters, so moving it with AVDD changes the slope by 0.005%/V, and
+a hub chip that ties the two supplies sees the same sensitivity. A leak across a capacitive sensor
 joins the node to D, which always sits on the far side of the trip point
 from E, so it works against the timing resistor and lengthens both halves. The capacitive linearity holds with up to
 4 pF of pad and trace on every pin, and misses at 6 pF. The resistive
@@ -343,11 +354,14 @@ discards e1 to e2 and counts from e2.
      - 0.72, 0.64, 0.78
      - 0.71, 0.64, 0.75
 
-The figures are extracted, from the CI run above. The reference settles
-in 74 to 162 ns after release with the six sense cells
-as its load (``make char-gate`` on commit 29cc3f8, schematic), slower than the 20 ns of its
-budget. The first counted period starts about a period after release, so
-the wake-up row above carries what this costs.
+The figures are extracted, from the CI run above. The counter counts from
+the second rising edge after release, so the reference must be within
+0.01% of its final value by then. With the six sense cells as its load it
+gets there 182 to 246 ns after release at the three corners and the four
+supply and temperature crossings, while the second rising edge at
+8.2 kOhm, the soonest, comes 400 to 526 ns after release. The least margin
+is 190 ns, at ff_1p32V_125C (``make char-gate`` and ``char/second_edge.sp``
+on commit afcd6dd, schematic).
 
 Clamp
 -----

@@ -166,7 +166,8 @@ not traced in this change. The 20 ns budget is not met and stands in the
 pending list with that figure. The counter counts whole periods from its
 second edge, so the first counted period starts at least a period after
 release, near 300 ns at 8.2 kOhm, when vref has settled. The wakeup row, whose
-releases include 8.2 kOhm, judges what the slow settling costs.
+releases include 8.2 kOhm, judges what the slow settling costs. The section
+on vref settling to 0.01%, below, gives the budget that replaced 20 ns.
 
 Output buffer rising edge
 -------------------------
@@ -1314,3 +1315,299 @@ each rail to the TopMetal1 ring ends 0.2 um from the pin, under the
 spacing of 0.21 um. With pins on the top and bottom edges only the
 violation is gone, and the site of padding cut the first routing
 iterations by about a third.
+
+Bias start-up row
+-----------------
+
+The bias cell's start-up deck is now the bench ``bias_startup`` of the
+whole-circuit sign-off (``benches/bias_startup.sp``), which the locked row
+of the same name holds at every corner. It prints ``failures`` for the row,
+and a case that fails is now a figure for the row, where the
+characterisation deck stopped the run at the first failure. A missing
+measure still voids the run. ``make char-bias_startup`` runs the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failures
+     - Slowest case to within 5%
+     - Reference current
+     - CPU seconds
+   * - tt_1p20V_27C
+     - 0
+     - 278.8 ns
+     - 3.89 uA
+     - 3.2
+   * - ss_1p08V_m40C
+     - 0
+     - 388.7 ns
+     - 1.90 uA
+     - 4.3
+   * - ff_1p32V_125C
+     - 0
+     - 181.4 ns
+     - 10.07 uA
+     - 5.1
+
+The figures come from ``signoff sim signoff/rcdc.toml bias_startup
+--corner CORNER`` on commit afcd6dd, which signoff marks met on the
+schematic. The slowest cases are the releases from power-down after the
+fast and the slow ramp and after the 10 us sleep, within 2 ns of each
+other at each corner. The copy held in power-down with pd from 1.08 V
+draws 51.5 nA with its three tails at ff_1p32V_125C, against 44.6 nA with
+pd at AVDD. The three runs add about 13 CPU seconds to the sign-off.
+
+The vref divider switch from AVDD
+---------------------------------
+
+vref followed DVDD through the gate of the divider's power-down switch,
+which the pd inverter drove to DVDD. The switch's on-resistance is part of
+the ratio, so with AVDD at 1.32 V at ss, -40 C the ratio read 0.80134 with
+DVDD at 1.08 V and 0.80072 at 1.32 V, about 0.07% of gain. The switch now
+takes its gate from an inverter on AVDD, driven from pd_a behind the level
+shifter, so the ratio follows AVDD alone. DVDD is the logic's supply, set
+and loaded by the hub chip's logic, while the trip point is meant to be a
+ratio of AVDD, and the fix costs two small devices. The gate's deck now
+prints the ratio of its third pass as well, in which DVDD sits at the other
+end of its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref_ratio
+     - cross_vref_ratio, DVDD at the other end
+   * - ss_1p32V_m40C
+     - 0.800715
+     - 0.800715 (DVDD 1.08 V)
+   * - ss_1p08V_m40C
+     - 0.801333
+     - 0.801333 (DVDD 1.32 V)
+   * - ff_1p32V_125C
+     - 0.801129
+     - 0.801133 (DVDD 1.08 V)
+   * - ff_1p08V_125C
+     - 0.801604
+     - 0.801609 (DVDD 1.32 V)
+
+The figures come from ``tclsh scripts/run_deck.tcl char/gate.sp CORNER``
+(``make char-gate`` and the crossings) on commit afcd6dd, schematic. The
+third pass has 48 fF of gates in place of the six sense cells as vref's
+load, so the hot pairs' difference of up to 5e-6 is not all DVDD's. The
+on-resistance now moves with AVDD, which shows in the supply sensitivity
+below. A wider switch would shrink that share, and was not tried. The sleep
+bench at ff_1p32V_125C gave 0.545 uA (``signoff sim signoff/rcdc.toml sleep
+--corner ff_1p32V_125C``, the same commit), and the planted fault
+vref_switch_on_supply, its gate now tied to dvdd in place of vref_on, still
+drew 16.97 uA there.
+
+vref settling to 0.01%
+----------------------
+
+The budget of the design review is that vref lies within 0.01% of its
+final value by the second rising edge after release, where counting
+starts, at every corner and crossing. The gate's deck now prints the
+settling to 0.01% (``vref_settle_fine_ns``) beside that to 0.1%. A new
+deck, ``char/second_edge.sp``, releases the whole circuit with 8.2 kOhm on
+R1, where that edge comes soonest, and prints the edge's time from the pd
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - To 0.1%
+     - To 0.01%
+     - Second rising edge
+     - Margin
+   * - tt_1p20V_27C
+     - 128.8 ns
+     - 221.3 ns
+     - 451.5 ns
+     - 230 ns
+   * - ss_1p08V_m40C
+     - 162.1 ns
+     - 181.8 ns
+     - 526.1 ns
+     - 344 ns
+   * - ff_1p32V_125C
+     - 73.9 ns
+     - 209.9 ns
+     - 399.7 ns
+     - 190 ns
+   * - ss_1p32V_m40C
+     - 123.7 ns
+     - 245.6 ns
+     - 492.4 ns
+     - 247 ns
+   * - ff_1p08V_125C
+     - 93.7 ns
+     - 191.6 ns
+     - 411.3 ns
+     - 220 ns
+   * - tt_1p20V_m40C
+     - 112.7 ns
+     - 227.5 ns
+     - 452.7 ns
+     - 225 ns
+   * - tt_1p20V_125C
+     - 97.5 ns
+     - 200.2 ns
+     - 449.4 ns
+     - 249 ns
+
+Both decks ran with ``tclsh scripts/run_deck.tcl DECK CORNER`` on commit
+afcd6dd, schematic, and the second edge cost 20 to 31 CPU seconds a
+corner. Every case settles within the budget. The 0.01% band is 96 to
+127 uV, about the size of the simulator's own tolerance at reltol 1e-4, so
+ff_1p32V_125C ran again with reltol at 1e-6, vntol at 0.1 uV and abstol at
+0.1 pA, which gave 211.5 ns. The 20 ns of the first plan, which the
+section on vref settling above and the pending list name, was replaced by
+this budget.
+
+A model-moving fault in the gate
+--------------------------------
+
+The model-moving fault cboost_to_ground took Cboost's drive end to avss in
+the capacitive branch's SPICE file, reran cap_linearity at three corners
+(631 CPU seconds in CI), and the model figure it moved was seen only in a
+hand run. That file will not reach the simulated netlist once the core is
+drawn. The new slip, vref_divider_past_switch
+(``tests/faults/vref_divider_past_switch.patch``), wires the lower end of
+the divider's bottom unit in rcdc_gate to avss in place of vref_bottom, so
+the divider bypasses its power-down switch. It draws its full current in
+power-down, and awake its ratio leaves out the switch's on-resistance. Two
+named entries plant it. The first is caught by the sleep row at
+ff_1p32V_125C. The second runs ``make model-trip``, an own test that runs
+the model bench's trip point deck (``benches/model/static.sp``) at
+tt_1p20V_27C on the sign-off's netlists and fails when trip_ratio lies more
+than 1e-4 from the committed typical parameters
+(``rtl/model/tt_1p20V_27C.params``), about 0.014% of period.
+
+To learn what signoff prints for a fault, a small configuration outside
+the project with the sleep row at ff_1p32V_125C and the three entries ran
+whole (``signoff run`` on commit 6b62586). signoff printed ``PASS
+faults 3 of 3 items passed`` and nothing of the figures. Its report gives
+each item one line, the row's figure for a row (``caught by spec:sleep:
+17.0599 uA``) and for a command only that it exited and printed the
+``says`` text. signoff keeps the command's output in the run folder
+(``faults/NAME/command.log``), so ``make signoff`` now prints the figure
+lines of every fault's command log after the sign-off, and fails if there
+is none. That gives, on the patched copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean copy
+     - Patched copy
+   * - trip_ratio
+     - 0.8010867 (the committed value)
+     - 0.8000408
+   * - vref_ratio
+     - 0.8010452
+     - 0.7999996
+   * - comparator_offset_mv
+     - 0.0498
+     - 0.0495
+   * - sleep, AVDD current at ff_1p32V_125C
+     - 0.545 uA
+     - 17.06 uA
+
+The sleep run of the fault cost about 25 CPU seconds and each trip point
+run 20 to 33, against 631 for cboost_to_ground. signoff runs the command on
+a clean copy as well, whose CPU the project's report does not see, since
+that log has another name. In all the fault costs about 80 CPU seconds.
+
+A first try at the faults alone (``signoff run signoff/rcdc.toml --only
+faults``) started the clean run of every row, the sequence and convert
+first, to have the passing items, and was stopped. The fault entries'
+own runs on that try gave the same figures.
+
+Operating point of the comparator's residual bench
+--------------------------------------------------
+
+On the extracted comparator at ss_1p08V_m40C every operating point of the
+sense_residual bench fell back to ngspice's transient one, which leaves
+the latches where that run put them. ngspice's default sparse solver met
+singular matrices at the joints between the rhigh segments of the
+extracted loads in gmin stepping,
+and source stepping failed after it. rshunt at 1 TOhm and at 1 GOhm,
+gminsteps and srcsteps at 100, gmin at 0.1 nS, nodesets on the ten bias
+cells and on the power-down copy did not change that. With KLU the first
+operating point converges by dynamic gmin stepping. The gain sweep's first
+point, the comparator just enabled 20 mV above its trip point, still fell
+back, and from 50 mV above it converges. The deck now sets KLU and starts
+its sweep 50 mV above the trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sense_residual
+     - Gain
+     - Tail margin
+     - CPU seconds
+   * - tt_1p20V_27C
+     - 0.1115%
+     - 28.6
+     - 0.194 V
+     - 136
+   * - ss_1p08V_m40C
+     - 0.0163%
+     - 28.7
+     - 0.069 V
+     - 175
+   * - ff_1p32V_125C
+     - 0.1103%
+     - 27.1
+     - 0.301 V
+     - 130
+
+The figures come from ``signoff sim signoff/rcdc_sense.toml sense_residual
+--corner CORNER`` on commit 6b62586, extracted, and no log holds a
+transient operating point. At tt_1p20V_27C the log still warns of a
+singular matrix five times, and converges. The CI of commit 27ca6c5, on
+the same cell, layout and deck but for these two lines, gave 0.034 to
+0.112%, 0.034% at ss_1p08V_m40C, so the residual there halved, while the
+tail margin stayed at the 0.069 V that the drawn comparator's section
+gives.
+KLU alone, with the sweep as before, gave the same figures at the three
+corners with its one fallback in the sweep at ss, after which the later
+operating points converged, so what moved the residual is the operating
+point that starts the transient. Which copy's delay moved was not
+traced.
+
+Supply sensitivity with both supplies
+-------------------------------------
+
+``make char-supply_leak`` now also moves AVDD and DVDD together, as a hub
+chip that ties them does, and its figure script fits both lines. Run on
+commit 9a1ed36 (295 CPU seconds, typical, schematic), it gave these
+periods at 10 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supplies
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+     - Slope
+   * - AVDD, DVDD at 1.2 V
+     - 874.879 ns
+     - 872.136 ns
+     - 870.365 ns
+     - -2.156%/V
+   * - AVDD and DVDD together
+     - 874.875 ns
+     - 872.136 ns
+     - 870.372 ns
+     - -2.152%/V
+
+The AVDD slope was -1.86%/V on commit 5550fd3, before the divider
+switch's gate moved to AVDD. Its on-resistance, part of the divider's
+ratio, now falls as AVDD rises, which by hand gives about -0.3%/V, close
+to the change. Moving DVDD with AVDD changes the slope by 0.005%/V. The
+leak figures did not move (0.189% at 10 MOhm and 1.97% at 1 MOhm).
