@@ -361,7 +361,10 @@ gets there 182 to 246 ns after release at the three corners and the four
 supply and temperature crossings, while the second rising edge at
 8.2 kOhm, the soonest, comes 400 to 526 ns after release. The least margin
 is 190 ns, at ff_1p32V_125C (``make char-gate`` and ``char/second_edge.sp``
-on commit afcd6dd, schematic).
+on commit afcd6dd, schematic). The comparators' self-biased bias is
+within 5% of its current at most 279, 389 and 181 ns after a release or a
+supply ramp at tt, ss and ff, and no case fails to start (bias_startup,
+``signoff sim`` on the same commit, schematic).
 
 Clamp
 -----

@@ -317,9 +317,8 @@ small DC decks of the kit's devices.
        1.7 times per stage from -40 to 125 C.
      - high
      - A constant-gm bias on the loads' rhigh, with its start-up.
-     - ``sense_residual`` of ``signoff/rcdc_sense.toml``; ``make
-       char-bias_startup`` (outside CI, pending as ``bias_startup`` until a
-       row is locked)
+     - ``sense_residual`` of ``signoff/rcdc_sense.toml``; the locked
+       ``bias_startup`` row at every corner
    * - M4
      - rztc_drift at every corner cannot be met, because rhigh moves 25%
        against 10% for rppd.

@@ -183,7 +183,8 @@ Other targets run outside CI, and the design notes record their figures:
 `make convergence` scores the whole circuit's convergence over perturbed
 runs, `make crossings` runs each block's shortest bench at the crossings of
 the specification's ranges, `make model-params` writes the model's typical
-parameters for the logic bench, `make logic-test` and `make flow` run the
+parameters for the logic bench, `make model-trip` checks the committed ones
+against the circuit's trip point, `make logic-test` and `make flow` run the
 logic bench and the OpenROAD flow on their own, `make char-supply_leak`,
 `make char-pad_cap` and `make char-branches` give the datasheet's
 sensitivities, `make datasheet-plots` draws its curves from a sign-off's run
