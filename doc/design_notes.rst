@@ -1577,7 +1577,11 @@ KLU alone, with the sweep as before, gave the same figures at the three
 corners with its one fallback in the sweep at ss, after which the later
 operating points converged, so what moved the residual is the operating
 point that starts the transient. Which copy's delay moved was not
-traced.
+traced. ``signoff run signoff/rcdc_sense.toml`` on commit c9e0d42 then
+passed DRC, LVS and the row at every corner with the same figures and no
+transient operating point, and ended SIGNOFF PASS. Its three runs, side by
+side, took 152, 189 and 143 CPU seconds, against 116, 222 and 110 in the
+CI of commit 27ca6c5. The sweep's 120 more points cost some of that.
 
 Supply sensitivity with both supplies
 -------------------------------------
