@@ -1581,7 +1581,8 @@ traced. ``signoff run signoff/rcdc_sense.toml`` on commit c9e0d42 then
 passed DRC, LVS and the row at every corner with the same figures and no
 transient operating point, and ended SIGNOFF PASS. Its three runs, side by
 side, took 152, 189 and 143 CPU seconds, against 116, 222 and 110 in the
-CI of commit 27ca6c5. The sweep's 120 more points cost some of that.
+CI of commit 27ca6c5. With KLU and the old sweep, one run at a time
+beside other work, they took 108, 179 and 106.
 
 Supply sensitivity with both supplies
 -------------------------------------
