@@ -1364,7 +1364,8 @@ The vref divider switch from AVDD
 vref followed DVDD through the gate of the divider's power-down switch,
 which the pd inverter drove to DVDD. The switch's on-resistance is part of
 the ratio, so with AVDD at 1.32 V at ss, -40 C the ratio read 0.80134 with
-DVDD at 1.08 V and 0.80072 at 1.32 V, about 0.07% of gain. The switch now
+DVDD at 1.08 V and 0.80072 at 1.32 V, about 0.07% of gain, as the design
+review's reading of the drawn leaves found it. The switch now
 takes its gate from an inverter on AVDD, driven from pd_a behind the level
 shifter, so the ratio follows AVDD alone. DVDD is the logic's supply, set
 and loaded by the hub chip's logic, while the trip point is meant to be a
@@ -1400,7 +1401,8 @@ below. A wider switch would shrink that share, and was not tried. The sleep
 bench at ff_1p32V_125C gave 0.545 uA (``signoff sim signoff/rcdc.toml sleep
 --corner ff_1p32V_125C``, the same commit), and the planted fault
 vref_switch_on_supply, its gate now tied to dvdd in place of vref_on, still
-drew 16.97 uA there.
+drew 16.97 uA there (the fault run of commit 6b62586 in the section on the
+model-moving fault).
 
 vref settling to 0.01%
 ----------------------
