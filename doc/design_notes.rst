@@ -1496,7 +1496,7 @@ each item one line, the row's figure for a row (``caught by spec:sleep:
 ``says`` text. signoff keeps the command's output in the run folder
 (``faults/NAME/command.log``), so ``make signoff`` now prints the figure
 lines of every fault's command log after the sign-off, and fails if there
-is none. That gives, on the patched copy:
+is none. The table gives the figures on the clean and the patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -1520,7 +1520,8 @@ is none. That gives, on the patched copy:
 The sleep run of the fault cost about 25 CPU seconds and each trip point
 run 20 to 33, against 631 for cboost_to_ground. signoff runs the command on
 a clean copy as well, whose CPU the project's report does not see, since
-that log has another name. In all the fault costs about 80 CPU seconds.
+that log has another name. In all the two entries cost about 80 CPU
+seconds a sign-off, of which about 55 show in the project's CPU report.
 
 A first try at the faults alone (``signoff run signoff/rcdc.toml --only
 faults``) started the clean run of every row, the sequence and convert
