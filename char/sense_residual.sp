@@ -7,8 +7,11 @@ sense comparator residual against ideal exponentials
 
 * Ten self-biased copies need more than ngspice's default 100 iterations for
 * their operating point at ss, -40 C, and would otherwise fall back to a
-* transient one.
-.options itl1=500
+* transient one. On the extracted cell the default sparse solver also met
+* singular matrices at the joints between rhigh segments in gmin stepping,
+* and every operating point fell back to a transient one at ss, -40 C,
+* which leaves the latches where that run put them. KLU pivots past them.
+.options itl1=500 klu
 
 * reference as from the gate cell; each copy has its own bias cell, because
 * in the core only one comparator loads nbias
@@ -177,8 +180,11 @@ set gain_found = -1
 set margin_found = -1
 op
 .include benches/include/counts.spice
+* The sweep starts 50 mV above the trip point. From 20 mV above, its first
+* point, the comparator just enabled and near its decision, fell back to a
+* transient operating point at ss, -40 C.
 let sweep_low = 0.8*v(supply) - 0.02
-let sweep_high = 0.8*v(supply) + 0.02
+let sweep_high = 0.8*v(supply) + 0.05
 let enable = v(supply)
 alter ven9 dc = $&enable
 dc vnode9 $&sweep_high $&sweep_low -0.25m

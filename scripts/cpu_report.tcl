@@ -243,13 +243,23 @@ proc cpu_report::main {argv} {
                 set measured_total [expr {$measured_total + $seconds}]
             }
         }
-        # the part of a command bench outside ngspice: its tools, or all of it
+        # The part of a command bench outside ngspice: its tools, or all of
+        # it. A planted fault's own test runs in a copy outside the run
+        # folder, on the patched and on a clean project, so it is charged
+        # whole, both runs together.
         foreach log $commands {
-            set bench [file tail [file dirname [file dirname $log]]]
-            if {![dict exists $weights command $bench]} {
-                error "no calibrated cost for the command bench $bench"
+            set parent [file dirname $log]
+            if {[file tail [file dirname $parent]] eq "faults"} {
+                set kind fault
+                set bench [file tail $parent]
+            } else {
+                set kind command
+                set bench [file tail [file dirname $parent]]
             }
-            set cost [dict get $weights command $bench]
+            if {![dict exists $weights $kind $bench]} {
+                error "no calibrated cost for the $kind $bench"
+            }
+            set cost [dict get $weights $kind $bench]
             set seconds [lindex [regexp -all -inline -line {^cpu_s = ([0-9.]+)$} [read_text $log]] end]
             set run [file join $configuration [string range $log [string length $folder/] end]]
             puts [format "%-64s %10.1f %10s" "$run, outside ngspice" $cost [expr {$seconds eq "" ? "none" : $seconds}]]

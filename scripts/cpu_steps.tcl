@@ -24,3 +24,7 @@ dict set cpu_weights command model 3
 dict set cpu_weights command resolution 5
 dict set cpu_weights command logic 6
 dict set cpu_weights command flow 400
+
+# a planted fault's own test, run by signoff in copies outside the run
+# folder, on the patched and on a clean project
+dict set cpu_weights fault vref_divider_past_switch_model 60

@@ -175,6 +175,18 @@ test unknown_command {a command bench with no calibrated cost fails} -body {
     lindex [report $base] 0
 } -result 1
 
+test fault_command {a planted fault's own test is charged its calibrated cost, an unknown one fails} -body {
+    set base [folder first [list spec/power/tt/run $one_run]]
+    file mkdir [file join $base faults slip_test]
+    set handle [open [file join $base faults slip_test command.log] w]
+    puts $handle "trip_ratio = 0.8\ncpu_s = 20"
+    close $handle
+    lassign [report $base] status output
+    file mkdir [file join $base faults other_slip]
+    close [open [file join $base faults other_slip command.log] w]
+    list $status [total $output] [lindex [report $base] 0]
+} -result {0 54.5 1}
+
 test signoff_log {a log with no deck beside it is no simulation} -body {
     set base [folder first [list spec/power/tt/run $one_run]]
     file mkdir [file join $base faults slip]

@@ -12,3 +12,4 @@ dict set cpu_weights configuration first 2.0
 dict set cpu_weights configuration second 3.0
 dict set cpu_weights command model 1.5
 dict set cpu_weights command flow 300.0
+dict set cpu_weights fault slip_test 40.0
