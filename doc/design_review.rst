@@ -406,7 +406,12 @@ with short Icarus runs, and by profiling the CPU of a whole-circuit run.
      - The clamp's upper stack was forward biased up to 0.411 V at the top
        of the swing at ff_1p32V_125C, against 0.22 V a diode.
      - medium
-     - CLAMP_FIX
+     - The upper stack is six hv pmos, each with its gate and drain on its
+       own n-well, which share the excess over AVDD equally (0.180 V each at
+       ff_1p32V_125C). The lower stack is three npn13G2, base on collector.
+       The clamp is drawn and has its own configuration. Its row is met at
+       ff_1p32V_125C (0.209 V, extracted) and stays open at tt and ss, where
+       the simulator gives no physical voltage.
      - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``; the creep record
        (``make char-creep``, outside CI)
    * - N3
@@ -426,19 +431,30 @@ with short Icarus runs, and by profiling the CPU of a whole-circuit run.
      - vref followed DVDD through the divider switch's gate, about 0.07% of
        gain between DVDD at 1.08 and 1.32 V.
      - low
-     - N5_FIX
-     - N5_COVER
+     - The switch takes its gate from an inverter on AVDD, so the ratio
+       reads 0.800715 with DVDD at 1.08 V and at 1.32 V (AVDD 1.32 V, ss,
+       -40 C). The datasheet gives the supply sensitivity with AVDD alone
+       and with both supplies together.
+     - ``make char-gate`` and its crossings, and ``make char-supply_leak``,
+       both outside CI. No CI row moves DVDD apart from AVDD.
    * - N6
      - The model-moving fault reran cap_linearity at every corner (631 CPU
        seconds), and the model figure it moved was shown only by a hand run.
      - low
-     - N6_FIX
-     - N6_COVER
+     - The fault vref_divider_past_switch is planted in rcdc_gate, which
+       stays schematic. One entry is caught by the sleep row at
+       ff_1p32V_125C. The other runs ``make model-trip``, whose trip_ratio
+       (0.8000408 against the committed 0.8010867) ``make signoff`` prints
+       from the fault's own log. cboost_to_ground is gone.
+     - the two fault entries of ``signoff/rcdc.toml`` in CI, about 80 CPU
+       seconds in all
    * - N7
      - The comparator's bench reached its operating point only through the
        transient fallback, which leaves the latch where it falls.
      - low
-     - N7_FIX
+     - The bench sets itl1 to 500 and KLU in its deck and starts its sweep
+       50 mV further out, so its operating point converges without the
+       fallback.
      - ``sense_residual`` of ``signoff/rcdc_sense.toml``, whose log carries
        no fallback note
    * - N8
@@ -501,7 +517,12 @@ two DC decks of one pnpMPA.
        junction at ff_1p32V_125C, because each junction is also a bipolar
        into the substrate and passes 1/(1 + beta) of its current on.
      - high
-     - Q1_FIX
+     - The structure was chosen from that analysis. An upper stack of
+       npn13G2 failed by its collectors' leak to the substrate (design
+       notes). Six hv pmos go up, whose junctions see only the device
+       voltage and carry a small part of the channel's current, and three
+       npn13G2 go down, whose node-side emitter sits inside its own
+       collector.
      - ``clamp_forward`` at every corner
    * - Q2
      - A budget on iterations and matrix size alone misses device cost, the
@@ -519,11 +540,14 @@ two DC decks of one pnpMPA.
      - medium
      - The model-moving fault is planted in the gate, which stays
        schematic. The probes move to labels when the core is drawn.
-     - the planted fault Q3_FAULT; not built yet for the labelled probes
+     - the planted fault vref_divider_past_switch; not built yet for the labelled probes
    * - Q4
      - The drawn clamp cannot carry its stand-in devices through Magic and
        netgen.
      - medium
-     - Q4_FIX
+     - The clamp is drawn from the kit's npn13G2 cell and Magic's hv pmos,
+       which Magic extracts and netgen matches, so no stand-in is left. The
+       whole circuit simulates the clamp from the sign-off's own
+       extraction.
      - the clamp's LVS and its row on the extracted netlist in
        ``signoff/rcdc_clamp.toml``
