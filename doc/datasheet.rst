@@ -128,10 +128,13 @@ Electrical characteristics
 
 Each figure is from ``signoff run signoff/rcdc.toml`` within ``.ci/run`` on
 a clean clone of commit 27ca6c5, on 2026-12-23, unless another run is named.
-"Extracted" marks a run in which the six drawn leaves are simulated from
-their reduced extraction, while the gate, clamp, bias and output buffer are
-schematics and the wires between leaves are estimated loads. "Schematic"
-marks a run on schematics alone and "model" a run of the real-number model.
+signoff labels a whole-circuit row "met on the schematic", since the core
+is not drawn whole yet. "Leaves extracted" marks such a run, in which the
+six drawn leaves are simulated from their reduced extraction and the clamp
+from signoff's own, while the gate, bias and output buffer are schematics
+and the wires between leaves are estimated loads. "Schematic" marks a run
+on schematics alone, "extracted" a drawn leaf's own row, and "model" a run
+of the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -148,57 +151,58 @@ marks a run on schematics alone and "model" a run of the real-number model.
      - 0.167%
      - 0.164%
      - 0.179%
-     - extracted
+     - schematic, leaves extracted
    * - The same, six mismatch samples
      - 0.5%
      - 0.168 to 0.179%
      -
      -
-     - extracted
+     - schematic, leaves extracted
    * - Resistive linearity, worst residual of reading, 8.2 to 64 kOhm
      - 0.5%
      - 0.266%
      - 0.320%
      - 0.218%
-     - extracted
+     - schematic, leaves extracted
    * - Crosstalk, period shift at 10 pF as both other capacitive branches
        go from open to 50 pF
      - 0.3%
      - 0.0012%
      - 0.0006%
      - 0.0004%
-     - extracted
+     - schematic, leaves extracted
    * - Conversion count error at 10 pF, 100 us
      - 1 count
      - 0 (111 periods, 4895 clocks)
      - 0 (95 periods, 4883 clocks)
      - 0 (129 periods, 4898 clocks)
-     - extracted
+     - schematic, leaves extracted
    * - Six-branch sequence, worst count error
      - 1 count
      - 0
      -
      -
-     - extracted
+     - schematic, leaves extracted
    * - Model against transistors, period at 10 pF
      - 0.5%
      - 0.019%
      - 0.017%
      - 0.058%
-     - model and extracted
+     - model, and schematic with leaves extracted
    * - Capacitive gain drift, larger half-range slope
      - 100 ppm/C (stretch)
      - 53.1 ppm/C
      -
      -
-     - extracted
+     - schematic, leaves extracted
 
 Transfer function
 -----------------
 
 The period is a straight line in the sensor, with an offset that a later
 production trim removes. The table gives the least-squares line of
-cap_linearity and res_linearity at each corner (extracted, same CI run).
+cap_linearity and res_linearity at each corner (schematic with the leaves
+extracted, same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +234,7 @@ schematic, two periods from e2). The capacitive branches give 52.390 ns/pF
 with offsets of 348.0, 348.2 and 348.2 ns for C0, C1 and C2, and the
 resistive branches 28.542 ns/kOhm with offsets of 23.8, 23.8 and 23.9 ns
 for R0, R1 and R2. These runs are on schematics and two points, and their
-offsets sit about 9 ns below the extracted least-squares ones above. What
+offsets sit about 9 ns below the least-squares ones above. What
 they show is that the three branches of a kind match within 0.4 ns of
 offset and 0.001% of gain.
 
@@ -274,10 +278,10 @@ Sensitivities
      - ``make char-pad_cap``, schematic
    * - Capacitive gain drift, -40 to 27 C
      - -33.8 ppm/C
-     - gain_drift, extracted
+     - gain_drift, schematic with the leaves extracted
    * - Capacitive gain drift, 27 to 125 C
      - +53.1 ppm/C
-     - gain_drift, extracted
+     - gain_drift, schematic with the leaves extracted
    * - Timing resistor drift, larger half-range slope, typical
      - 43.4 ppm/C
      - rztc_drift of the leaf's configuration, extracted
@@ -321,7 +325,7 @@ Power and sleep
      - 0.544 uA
      - ff_1p32V_125C
 
-Both figures are extracted, from the CI run above. In power-down every
+Both figures are from the CI run above, schematic with the leaves extracted. In power-down every
 enable is low, the comparators, the reference and the
 drivers' header are off, and both ends of every branch sit low, so each node
 settles to ground within 10 us.
@@ -354,7 +358,7 @@ discards e1 to e2 and counts from e2.
      - 0.72, 0.64, 0.78
      - 0.71, 0.64, 0.75
 
-The figures are extracted, from the CI run above. The counter counts from
+The figures are from the CI run above, schematic with the leaves extracted. The counter counts from
 the second rising edge after release, so the reference must be within
 0.01% of its final value by then. With the six sense cells as its load it
 gets there 182 to 246 ns after release at the three corners and the four
