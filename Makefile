@@ -32,7 +32,7 @@ tcl-test:
 
 # the whole circuit, then each drawn leaf on its own; the CPU report runs
 # whatever the verdicts, and fails over 12,000 s
-SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost
+SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost rcdc_clamp
 signoff: build
 	@mkdir -p build/signoff
 	status=0; \

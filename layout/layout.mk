@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png extract-reduced
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/rcdc_clamp.gds
 
 # Magic draws all six in one run. It reports a Tcl error in the log and
 # still exits with 0, so the log is searched, and every GDS must be new.
@@ -20,12 +20,21 @@ $(LAYOUT_GDS) &: layout/rcdc_leaves.tcl layout/resistor_markers.py
 	done
 	$(PYTHON_EXE) layout/resistor_markers.py $(LAYOUT_GDS)
 
+# the clamp, from the kit's npn13G2 cell and generated hv pmos; its own
+# script, because it reads the kit's GDS library into Magic
+build/layout/rcdc_clamp.gds: layout/rcdc_clamp.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rcdc_clamp.tcl < /dev/null > build/layout/rcdc_clamp.magic.log 2>&1
+	@if grep -i error build/layout/rcdc_clamp.magic.log; then exit 1; fi
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
+
 # the committed picture of the leaves
 layout-png: doc/figures/leaves.png
 
-doc/figures/leaves.png: $(LAYOUT_GDS) layout/render_png.py
+doc/figures/leaves.png: $(LAYOUT_GDS) build/layout/rcdc_clamp.gds layout/render_png.py
 	@mkdir -p doc/figures
-	$(PYTHON_EXE) layout/render_png.py $@ $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/render_png.py $@ $(LAYOUT_GDS) build/layout/rcdc_clamp.gds
 	@size=$$(stat -c %s $@); test $$size -lt 200000 || { echo "layout-png: $@ is $$size bytes"; exit 1; }
 
 # each leaf extracted for the whole-circuit runs, its fingers merged and
