@@ -352,45 +352,46 @@ the wake-up row above carries what this costs.
 Clamp
 -----
 
-Each boosted node has five p+/n-well junctions up to AVDD, each in its own
-well, and three n+/p-well junctions down to AVSS. The two inner lower ones
-sit each in an isolated p-well whose deep n-well is on AVDD, and the bottom
-one is n+ in the substrate, so nothing on the node touches the substrate.
+Each boosted node has six hv pmos up to AVDD and three npn13G2 down to
+AVSS. Each pmos has its gate and drain on its own n-well, so the six share
+the node's excess over AVDD equally and leak nothing to the substrate. Each
+npn has its base on its collector, and the node sees only the emitter of
+the last one, so nothing on the node touches the substrate.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Rating at ff_1p32V_125C (``make char-clamp`` on commit 29cc3f8,
-       schematic)
+   * - Rating at ff_1p32V_125C (``signoff run signoff/rcdc_clamp.toml`` on
+       commit 79d5a8b, extracted)
      - Budget
      - Figure
    * - Node swing swept
      -
      - -0.25 to 2.4 V
-   * - Largest forward voltage of a lower junction
+   * - Largest forward voltage of any junction
      - 0.22 V
-     - 0.138 V
+     - 0.209 V
+   * - Forward voltage of each upper pmos at 2.4 V
+     -
+     - 0.180 V
    * - Node current at the bottom of the swing
      - 1 nA
-     - 3.4 pA
+     - 0.20 nA
    * - Node current at the top of the swing
-     -
-     - 0.98 nA
+     - 1 nA
+     - 0.79 nA
    * - Clamp capacitance on the node
      - 60 fF
-     - 1.19 fF
-   * - Period shift at 64 kOhm from the upper stack
-       (``make char-clamp_effect`` on commit 29cc3f8)
-     - 0.1%
-     - -0.058%
-
+     - 3.08 fF
+EFFECT_ROWS
 The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
 holds the node within this swing and is not ESD protection, so the sensor
-pins need the pad ring's own. At typical and slow corners the isolated wells carry
-femtoamperes, below what the simulator resolves, so the lower junctions'
-voltages there are not figures. The npn beta of the isolated wells is an
-estimate.
+pins need the pad ring's own. At typical and slow corners the npn carries
+femtoamperes and less, below what the simulator resolves, so no junction
+figure is given there. At the top of the swing the last npn's emitter-base
+junction stands 2.4 V in reverse, beyond the 1.6 V of the kit model's
+operating range.
 
 Model
 -----
@@ -548,7 +549,8 @@ Layout
 
 The six leaves of the core (the comparator, the mux, the drive pair, the
 timing resistor, Cint and Cboost) are drawn and pass DRC and LVS in their
-own configurations. The gate, clamp, bias and output buffer are not drawn
+own configurations, and so does the clamp, whose row is met at ff only
+(see the clamp's section). The gate, bias and output buffer are not drawn
 yet.
 
 .. image:: figures/leaves.png
@@ -576,6 +578,6 @@ departs from that in four places.
   +170 ppm/K, so no series pair of the two cancels. The timing resistor is
   rppd with a short rhigh section of -2300 ppm/K, split so that the whole
   oscillator drifts least.
-- Five clamp diodes up. The node swings a·AVDD above AVDD, more than 1 V,
-  so five junctions share it upward and each stays far from conduction,
-  where three would each see about 0.33 V.
+- Six clamp devices up. The node swings a·AVDD above AVDD, more than 1 V,
+  so six hv pmos share it upward and each stays far from conduction,
+  where three would each see about 0.36 V.

@@ -70,6 +70,165 @@ On commit 29cc3f8, with res_linearity on six points, the same pair gave
 the same 64 kOhm periods and residuals of 0.14878% against 0.14803%, and
 ``make char-clamp`` gave the same ff figures as above.
 
+Clamp rebuilt for 0.22 V a junction
+-----------------------------------
+
+The first clamp's upper stack reached 0.411 V on its node-side junction at
+ff_1p32V_125C, because each p+/n-well junction is also a vertical pnp into
+the substrate and passes only 1/(1 + beta) of its current to the next one
+(design review, Q1). The rebuilt clamp is six hv pmos up to AVDD and three
+npn13G2 down to AVSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - Devices
+     - Why
+   * - upper, node to AVDD
+     - M1 to M6, sg13_hv_pmos, w 1 um, l 4 um, gate and drain on the
+       device's own n-well
+     - alike and in series, so each takes a sixth of the node's excess over
+       AVDD; a junction current only through the channel, so no gain into
+       the substrate and no collector leakage through the stack
+   * - lower, AVSS up to the node
+     - Q1 to Q3, npn13G2, base on collector, selft=0 in the schematic
+     - the emitter on the node sits in the base, inside the collector, so
+       nothing on the node touches the substrate
+
+The upper stack was first built of npn13G2, base on collector, as the
+review suggested. It failed for two reasons the review did not foresee.
+Each collector leaks to the substrate (85 pA at ff, 125 C in the kit's
+model, about 150 times the junction's saturation current), and that leak
+is fed from the node through every junction between it and the node. The
+node-side junction therefore sits at nVt·ln((N - 1)·leak/Is) whatever the
+node does above about 0.6 V, and more junctions make it worse: with five
+up it was 0.229 V at a node of only 1.0 V, with 0.42 nA drawn from the
+node all the while. And the node-side npn's collector is on the node, so at
+the bottom of the swing it is forward biased to the substrate by 0.25 V and
+drew 120 nA at -0.25 V. A hv pmos switch on the node (gate on AVSS, body on
+its drain) removed the second fault but not the first (0.234 V at a node of
+1.075 V, 0.48 nA). The pmos stack has neither fault. Its six devices share
+the excess exactly in the model (0.180 V each at 2.4 V, ff), M1's well stays
+12 mV above the substrate at -0.25 V, and the chain draws 0.79 nA at 2.4 V
+and almost nothing lower down. Its p+/n-well junctions are forward biased
+only by the device voltage, and their current is a small part of the
+channel's, so the unmodelled vertical pnp under them does not matter.
+
+The lower stack's node-side npn takes about half of |node| + nVt·ln(leak/Is)
+at the bottom of the swing, whatever the number of devices, because its
+collector (lower2) goes negative and its leak from the substrate flows
+through it: 0.209 V at -0.25 V at ff, where Q1 and Q2 take 0.0005 and
+0.041 V. At the top of the swing Q3's emitter-base junction stands 2.40 V in
+reverse (ff), beyond the kit model's vbe_max of 1.6 V. The model has no
+emitter-base breakdown, so no run shows what that costs. It is an open item.
+
+The bench (``benches/clamp.sp``, configuration ``signoff/rcdc_clamp.toml``)
+sweeps the node from -0.25 to 2.4 V at 1.32 V, scaled with the supply, and
+takes the largest forward voltage of every junction, the wells' and
+collectors' junctions to the substrate included. It runs with gmin at 1e-30
+and rshunt at 1e40 Ohm, and checks each point by the current balance at the
+two lower inner nodes (from the npn's own terminal currents) and by the
+spread of the six pmos voltages at the top. Converged points balance within
+0.7%. Where either check fails the figure is withheld.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_125C
+   * - largest forward junction, first clamp, schematic
+       (``make char-clamp`` on 565d75a, gmin's voltages at tt and ss)
+     - 0.363 V
+     - 0.514 V
+     - 0.411 V
+   * - largest forward junction, rebuilt clamp, schematic
+       (``signoff sim signoff/rcdc_clamp.toml clamp --schematic`` on 9b6ce3a)
+     - withheld (upper 0.162 V each)
+     - withheld (upper 0.143 to 0.145 V)
+     - 0.209 V (Q3), upper 0.180 V each
+   * - the same, extracted (``signoff run signoff/rcdc_clamp.toml`` on
+       79d5a8b)
+     - no operating point
+     - withheld
+     - 0.209 V
+   * - node current, rebuilt clamp, schematic
+     -
+     -
+     - 0.20 nA at -0.25 V, 0.79 nA at 2.4 V
+   * - clamp capacitance on the node, schematic and extracted
+     - 1.44 fF
+     - 1.60 fF
+     - 1.32 fF and 3.08 fF
+   * - node current, first clamp, schematic (``make char-clamp`` on 565d75a)
+     -
+     -
+     - 0.98 nA
+
+At tt and ss the npn gives no physical DC solution. Its junctions carry
+femtoamperes at 27 C and about 1e-20 A at -40 C, while the current
+resolution left by its internal resistors (7 to 400 Ohm) is near 1e-17 A.
+At -40 C the lower stack alone converged only with gmin at 1e-14, where
+gmin sets its voltages. At 27 C it ran down to gmin 1e-30 but gave false
+operating points below 1e-16. Over the whole swing the lower inner nodes
+reached false operating points at both corners: at 27 C lower1 and lower2
+sat near -0.25 V and the node drew up to 0.13 mA, with the inner nodes
+balanced only to 9.5 to 100%, and at -40 C the balance was 8 to 10%. The sign-off's extraction writes the npn without selft=0,
+and then the tt run finds no operating point at all. The hv pmos chain
+alone converges at both corners once abstol is raised to 1e-17 A (1e-20 A
+was enough at 27 C). At -40 C the
+lower stack's physical voltages can only be estimated: with its leak
+negligible the three junctions share |node|, and even leak-dominated the
+node-side one stays near half of |node| + nVt·ln(leak/Is), below 0.15 V.
+That estimate is not a simulation, and clamp_forward stays open at tt and
+ss.
+
+The kit's npn13G2 has a self-heating node. With selft=1 the DC sweeps at
+27 C stopped at the first point for every gmin from 1e-30 to 1e-12, and with
+selft=0 they ran. The clamp dissipates under a nanowatt, a temperature rise
+of microkelvins, so the schematic sets selft=0.
+
+DC sweeps of this cell were fragile in ngspice 45. Steps of 0.005 to
+0.025 V stopped with 'timestep too small' where 0.05 V ran through, and
+itl1 and itl2 at 1000 stopped where 500 ran, because ngspice carries each
+point into the next and a diverged Newton attempt leaves the OSDI pmos at a
+non-finite iterate. A pmos of l 8 um did not converge where 4 um did. An
+operating point taken point by point also stopped at the first point.
+
+The clamp is drawn by ``layout/rcdc_clamp.tcl`` as one row from AVSS to
+AVDD (660 um²): the kit's npn13G2 cell read from sg13g2_pr.gds after
+``gds readonly true``, each with a Metal1 loop joining base and collector,
+then six hv pmos from Magic's generator, each in its own n-well with a tap
+on its drain. The generator's guard ring drew pSD too close to the gate
+(pSD.i), so the well and tap are drawn by the script. DRC and LVS pass, and
+the clamp is simulated from the sign-off's own extraction, because
+``make extract-reduced`` knows MOS fingers and not the npn.
+
+The whole circuit with the rebuilt clamp, on the schematics of 9b6ce3a and
+then with the clamp's extraction of 79d5a8b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clamp
+     - Figure
+     - CPU seconds
+   * - ``signoff sim signoff/rcdc.toml sleep --corner ff_1p32V_125C``
+     - schematic, then extracted
+     - 0.542 uA, 0.542 uA (0.544 uA before)
+     - 28.3, 23.4
+   * - ``signoff sim signoff/rcdc.toml power --corner tt_1p20V_27C``
+     - schematic, then extracted
+     - 73.706 uA, 73.707 uA
+     - 100.6, 100.3
+   * - ``signoff sim signoff/rcdc.toml cap_linearity --corner ff_1p32V_125C``
+     - schematic
+     - 0.188%, six mismatch samples 0.174 to 0.200%
+     - 348.7, samples 333 to 353 each
+
 Timing resistor curvature
 -------------------------
 

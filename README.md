@@ -75,7 +75,7 @@ bench's method, what it moved against the longer method, and the CPU table.
 
 ## Drawn leaves
 
-![The six drawn leaves: rcdc_rztc, rcdc_cint, rcdc_cboost, rcdc_mux6, rcdc_drive_pair and rcdc_sense](doc/figures/leaves.png)
+![The drawn leaves: rcdc_rztc, rcdc_cint, rcdc_cboost, rcdc_mux6, rcdc_drive_pair, rcdc_sense and rcdc_clamp](doc/figures/leaves.png)
 
 Six leaves of the core are drawn in Magic by one batch script
 (`layout/rcdc_leaves.tcl`). Each has its own configuration with one locked
@@ -84,8 +84,11 @@ row names, after the kit's DRC and LVS. The whole-circuit rows simulate a
 reduced extraction of the same layouts (`make extract-reduced`, part of
 `make build`), in which the parallel fingers of a transistor are one
 device and shorted dummies are dropped, with every extracted capacitance
-kept. The design notes give its equivalence runs. The gate, clamp, bias and
-output buffer are not drawn yet and are simulated from their schematics.
+kept. The design notes give its equivalence runs. The clamp is drawn by its
+own script (`layout/rcdc_clamp.tcl`) from the kit's npn13G2 cell and hv
+pmos, and the whole circuit simulates it from signoff's own extraction. The
+gate, bias and output buffer are not drawn yet and are simulated from their
+schematics.
 
 | Leaf | Row | Limit | Least to worst over the corners | Kind |
 |---|---|---|---|---|
@@ -95,9 +98,14 @@ output buffer are not drawn yet and are simulated from their schematics.
 | rcdc_rztc | rztc_drift (typical) | at most 50 ppm/C | 43.4 ppm/C | extracted |
 | rcdc_cint | cint_value | 8.5 to 11.5 pF | 9.02 to 11.01 pF | extracted |
 | rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
+| rcdc_clamp | clamp_forward | at most 0.22 V | 0.209 V at ff; open at tt and ss | extracted |
 
 The figures come from the same CI run, in which each leaf passed DRC and
-LVS in its own configuration.
+LVS in its own configuration, except the clamp's, which come from
+`signoff run signoff/rcdc_clamp.toml` on commit 79d5a8b. There the clamp
+passed DRC and LVS, and ngspice gave no physical DC solution of the npn at
+tt and ss, so the row is unmet there (Design notes, 'Clamp rebuilt for
+0.22 V a junction').
 
 ## Ports of rcdc_top
 
