@@ -7,8 +7,11 @@ sense comparator residual against ideal exponentials
 
 * Ten self-biased copies need more than ngspice's default 100 iterations for
 * their operating point at ss, -40 C, and would otherwise fall back to a
-* transient one.
-.options itl1=500
+* transient one. On the extracted cell the default sparse solver also met
+* singular matrices at the joints between rhigh segments in gmin stepping,
+* and every operating point fell back to a transient one at ss, -40 C,
+* which leaves the latches where that run put them. KLU pivots past them.
+.options itl1=500 klu
 
 * reference as from the gate cell; each copy has its own bias cell, because
 * in the core only one comparator loads nbias
@@ -176,11 +179,16 @@ save @n.xreplica.nsg13_hv_nmos[vdss]
 set gain_found = -1
 set margin_found = -1
 op
+.include benches/include/counts.spice
+* The sweep starts 50 mV above the trip point. From 20 mV above, its first
+* point, the comparator just enabled and near its decision, fell back to a
+* transient operating point at ss, -40 C.
 let sweep_low = 0.8*v(supply) - 0.02
-let sweep_high = 0.8*v(supply) + 0.02
+let sweep_high = 0.8*v(supply) + 0.05
 let enable = v(supply)
 alter ven9 dc = $&enable
 dc vnode9 $&sweep_high $&sweep_low -0.25m
+.include benches/include/counts.spice
 let difference = v(xsense9.middlep) - v(xsense9.middlen)
 let slope = deriv(difference)
 let gain = -1
@@ -195,6 +203,7 @@ set nbias_found = "$&nbias_trip"
 alter vreplica_gate dc = $nbias_found
 alter vreplica_drain dc = $source1_found
 op
+.include benches/include/counts.spice
 let tail_margin_v = $source1_found - @n.xreplica.nsg13_hv_nmos[vdss]
 if ($source1_found > 0) and ($nbias_found > 0)
   set margin_found = "$&tail_margin_v"
@@ -205,6 +214,7 @@ alter vnode9 dc = 0
 * A 0.25 ns step moved the worst residual by -0.001 points against 0.1 ns
 * on signoff's extraction at typical, at less than half the CPU.
 tran 0.1n 2.1u 0 0.25n
+.include benches/include/counts.spice
 
 * comparator delay of each half
 let half = v(supply)[0]/2
@@ -397,6 +407,7 @@ if (gain < 0) or (tail_margin_v = -1)
 end
 echo "gain = $&gain"
 echo "tail_margin_v = $&tail_margin_v"
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 echo "missing = $&missing"
 if missing > 0

@@ -250,9 +250,16 @@ Sensitivities
    * - Sensitivity
      - Value
      - Run
-   * - Period against AVDD at 10 pF, typical
-     - -1.86%/V
+   * - Period against AVDD at 10 pF, typical, DVDD at 1.2 V
+     - -2.16%/V
      - ``make char-supply_leak``, schematic
+   * - Period against AVDD and DVDD moved together at 10 pF, typical
+     - -2.15%/V
+     - ``make char-supply_leak``, schematic
+   * - vref ratio as DVDD goes from 1.32 to 1.08 V, AVDD at 1.32 V,
+       ss, -40 C
+     - under 1e-6
+     - ``char/gate.sp`` at ss_1p32V_m40C, schematic
    * - Period shift from a 10 MOhm leak across a 10 pF sensor
      - +0.19%
      - ``make char-supply_leak``, schematic
@@ -279,9 +286,13 @@ Sensitivities
      - ``make crossings``, schematic
 
 The make targets above ran outside CI on the schematics of commit 5550fd3
-and 0668397 (the crossings), as the design notes record. The trip point is
-a ratio of AVDD, so the supply moves the period only
-through the loop delay and the drivers. A leak across a capacitive sensor
+and 0668397 (the crossings), and the supply and gate runs on those of
+commit 9a1ed36 and afcd6dd, as the design notes record. The trip point is
+a ratio of AVDD, so AVDD moves the period only through the loop delay, the
+drivers and the on-resistance of the divider's power-down switch, whose
+gate swings to AVDD. DVDD supplies only the output buffer and the inputs'
+first inverters, so moving it with AVDD changes the slope by 0.005%/V, and
+a hub chip that ties the two supplies sees the same sensitivity. A leak across a capacitive sensor
 joins the node to D, which always sits on the far side of the trip point
 from E, so it works against the timing resistor and lengthens both halves. The capacitive linearity holds with up to
 4 pF of pad and trace on every pin, and misses at 6 pF. The resistive
@@ -343,11 +354,17 @@ discards e1 to e2 and counts from e2.
      - 0.72, 0.64, 0.78
      - 0.71, 0.64, 0.75
 
-The figures are extracted, from the CI run above. The reference settles
-in 74 to 162 ns after release with the six sense cells
-as its load (``make char-gate`` on commit 29cc3f8, schematic), slower than the 20 ns of its
-budget. The first counted period starts about a period after release, so
-the wake-up row above carries what this costs.
+The figures are extracted, from the CI run above. The counter counts from
+the second rising edge after release, so the reference must be within
+0.01% of its final value by then. With the six sense cells as its load it
+gets there 182 to 246 ns after release at the three corners and the four
+supply and temperature crossings, while the second rising edge at
+8.2 kOhm, the soonest, comes 400 to 526 ns after release. The least margin
+is 190 ns, at ff_1p32V_125C (``make char-gate`` and ``char/second_edge.sp``
+on commit afcd6dd, schematic). The comparators' self-biased bias is
+within 5% of its current at most 279, 389 and 181 ns after a release or a
+supply ramp at tt, ss and ff, and no case fails to start (bias_startup,
+``signoff sim`` on the same commit, schematic).
 
 Clamp
 -----
@@ -445,6 +462,15 @@ least 10 us of sleep before the next release. The counter discards the
 first period after release and counts whole periods and clocks from the
 second edge.
 
+The host raises request and holds it until busy rises. Every request is
+taken, power_down or not, so ready falls on the next clock and the old
+result is gone. A request under power_down reads ABORTED without a release.
+Status reads NO_CONVERSION while busy. A request still high when ready
+rises starts the next conversion at once, so ready then lasts one clock.
+The least window is 500 cycles (10 us), which holds the third edge of the
+slowest valid sensor (50 pF at ss) by cycle 447. A shorter window reads
+NO_CONVERSION without a release.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 14 58
@@ -457,19 +483,22 @@ second edge.
      - 50 MHz conversion clock, asynchronous reset active low
    * - request, branch[2:0]
      - input
-     - start a conversion of the sel code branch when idle
+     - start a conversion of the sel code branch when idle, held until
+       busy rises
    * - power_down
      - input
-     - the host's power-down, which ends a window early
+     - the host's power-down, which ends a window early and makes a
+       request read ABORTED
    * - window_cycles[12:0]
      - input
-     - window length in clocks, 5000 for 100 us
+     - window length in clocks, at least 500, and 5000 for 100 us
    * - busy, ready
      - output
-     - converting, and a result held until the next request
+     - converting, and a result held until the clock after the next
+       request
    * - status[2:0]
      - output
-     - the result's status, below
+     - the result's status, below, and NO_CONVERSION while busy
    * - n_periods[15:0], n_clocks[15:0]
      - output
      - the counts, zero unless status is OK
@@ -492,7 +521,7 @@ second edge.
      - mean period inside the branch's range
    * - 1
      - NO_EDGES
-     - fewer than two edges in the window
+     - fewer than three edges in the window, so no whole period
    * - 2
      - TOO_FAST
      - mean period under 80 ns
@@ -502,15 +531,17 @@ second edge.
        (resistive)
    * - 4
      - NO_CONVERSION
-     - code 6 or 7, and the value after reset
+     - no result (code 6 or 7, a window under 500 cycles, a conversion
+       under way, or reset)
    * - 5
      - ABORTED
-     - power_down before the window ended
+     - power_down before the window ended, or at the request
 
 A bad sensor reads as a status, never as a plausible value. No edges
 means a shorted or open resistive sensor or a shorted capacitive one. Too
 fast means a resistive sensor near a short, whose oscillator runs faster
-than the clock can sample, found by an edge divider clocked by osc_out. Out
+than the clock can sample, found by an edge divider clocked by osc_out and
+held clear through power-down, so that each window counts from zero. Out
 of range means a mean period outside the branch's range, which an open
 capacitive sensor gives. Codes 6 and 7 read as no conversion.
 
@@ -524,7 +555,7 @@ capacitive sensor gives. Codes 6 and 7 read as no conversion.
    * - Count error with the model at 5, 10 and 50 pF
      - 1 count
      - 0 counts
-   * - Logic bench failures
+   * - Logic bench failures (38 cases, 518 checks)
      - 0
      - 0
    * - Unknown outputs after reset
@@ -532,17 +563,20 @@ capacitive sensor gives. Codes 6 and 7 read as no conversion.
      - 0
    * - Worst setup slack, slow and fast, 5% derate
      - 0 ns
-     - 1.043 ns
+     - 1.059 ns
    * - Worst hold slack, slow and fast, 5% derate
      - 0 ns
-     - 0.112 ns
+     - 0.123 ns
    * - Detailed-routing violations
      - 0
      - 0
 
-The flow is the kit's stock OpenROAD flow at 50 MHz on ihp-sg13g2
-(``flow/flow.tcl``). The rst_n input has no synchroniser inside the block,
-so the host releases it from a register on clk while pd is high.
+The first three figures are from ``signoff sim signoff/rcdc.toml logic
+--corner tt_1p20V_27C`` (model) and the flow's from ``make flow`` (routed
+logic), both on commit 5541042. The flow is the kit's stock OpenROAD flow
+at 50 MHz on ihp-sg13g2 (``flow/flow.tcl``). The rst_n input has no
+synchroniser inside the block, so the host releases it from a register on
+clk while pd is high.
 
 Layout
 ------

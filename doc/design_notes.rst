@@ -325,7 +325,8 @@ not traced in this change. The 20 ns budget is not met and stands in the
 pending list with that figure. The counter counts whole periods from its
 second edge, so the first counted period starts at least a period after
 release, near 300 ns at 8.2 kOhm, when vref has settled. The wakeup row, whose
-releases include 8.2 kOhm, judges what the slow settling costs.
+releases include 8.2 kOhm, judges what the slow settling costs. The section
+on vref settling to 0.01%, below, gives the budget that replaced 20 ns.
 
 Output buffer rising edge
 -------------------------
@@ -734,7 +735,8 @@ Each change was judged on the same waveforms where it could be.
   place of eight points. On the same eight waveforms at typical
   (``make char-cap_points``) the five points gave 0.1486% against 0.1519%,
   -0.0033 points, with the worst point at 5 pF in both. The resistive line
-  keeps its eight points.
+  kept its eight points then, and fits six since the model and the logic
+  joined the sign-off (see the section on CPU seconds with the model).
 - Step control. The capacitive benches leave trtol at ngspice's default of
   7, which moved the 10 pF period by +0.005% and cut its CPU by 17% in an
   8 us run at typical, and moved the power figure by -0.02%. The resistive
@@ -1164,6 +1166,56 @@ every configuration in 11,507 CPU seconds (res_linearity 1,310, crosstalk
 227). The margin to the budget is 4%, less than the day-to-day spread of
 this machine, so the next row that joins the sign-off must pay for itself.
 
+Counted CPU budget
+------------------
+
+CI gated on measured CPU seconds until commit 22d01d7, and those move with
+the machine's load. The same convert deck took 198 and 293 CPU seconds at
+two loads with the same 24,890 time points and 68,676 iterations, and one
+landing whose every configuration passed failed CI on the sum alone. The
+whole of CI now stands for at most 11,000 CPU seconds of an idle machine of
+this kind, builds, DRC, LVS, extraction and the flow included, and the
+gate reads what does not move with the load.
+
+Every ngspice run of the sign-off prints its counts after each circuit load
+(``benches/include/counts.spice``: iterations, time points, equations and
+the matrix's non-zeros) and its devices by type once
+(``benches/include/inventory.spice``). ``scripts/cpu_report.tcl`` charges a
+run
+
+    run + sum over loads of [ iterations x (sum of device weights x count
+    + non-zero weight x non-zeros) + point weight x time points ]
+
+and each step outside ngspice (the build, the Tcl, counter and model
+tests, signoff's own DRC, LVS and extraction in each configuration, and the
+part of each command bench outside ngspice, such as the OpenROAD flow) its
+calibrated idle seconds from ``scripts/cpu_steps.tcl``. A merged finger is
+one device in the inventory, so the reduced extraction costs less than
+signoff's own at the same iteration count, as it does in CPU seconds.
+
+ngspice's counts run on across analyses until a reset reloads the circuit,
+so a second analysis on the same load is charged its difference. Sparse 1.3
+prints its total non-zeros as 0 on a transient, while its original and
+fill-in counts are right, and KLU prints the total with a fill-in of 0, so
+the report reads the larger of the two sums and fails a run whose matrix
+reads no non-zeros after any iteration. A log without counts, inventory or
+solver line, an unparsed count, a device type with no weight, a missing
+run folder and a configuration or command bench with no calibrated cost
+each fail the report. The measured seconds stay printed beside each run,
+with their sum and each configuration's user and system seconds, and gate
+nothing.
+
+The device weights come from the unit decks of ``char/cpu_units``, each of
+several hundred devices of one type (PSP103 inverters, rppd and rhigh
+segments, npn13G2 and pnpMPA diodes, kit diodes, an RC ladder), which give
+each type's cost an iteration. XSPICE code models take the MOS weight. The
+non-zero weight of each solver, the point weight and the run weight are
+then fitted to the runs of a sign-off, each equation weighed by the square
+root of its seconds (``make cpu-calibrate``, ``scripts/cpu_calibrate.tcl``,
+which writes ``scripts/cpu_weights.tcl``).
+
+CALIBRATION_RUN_TEXT
+
 Datasheet runs outside CI
 -------------------------
 
@@ -1213,8 +1265,8 @@ read zero unless the status is OK.
      - period inside the branch's range
    * - 1
      - NO_EDGES
-     - fewer than two edges in the window (a shorted or open resistive
-       sensor, a shorted capacitive one)
+     - fewer than three edges in the window, so no whole period (a shorted
+       or open resistive sensor, a shorted capacitive one)
    * - 2
      - TOO_FAST
      - mean period under 4 clocks, as an edge divider clocked by osc_out
@@ -1224,10 +1276,11 @@ read zero unless the status is OK.
      - mean period outside the branch's limits (an open capacitive sensor)
    * - 4
      - NO_CONVERSION
-     - code 6 or 7, and the value after reset
+     - no result (code 6 or 7, a window under 500 cycles, a conversion
+       under way, or reset)
    * - 5
      - ABORTED
-     - the host's power_down before the window ended
+     - the host's power_down before the window ended, or at the request
 
 The limits compare twice n_clocks with n_periods times a constant in
 10 ns units, so no divider is needed. They come from the periods of the
@@ -1269,9 +1322,11 @@ The logic bench runs the sequencer and counter around the real-number model
 with its typical parameters. Where an edge must sit on a given cycle, or a
 rate must pass what the model gives, the bench drives osc_out itself. Its
 expected counts pass the recorded edges through the counter's 20 ns
-sampling. ``signoff sim`` of the bench at tt_1p20V_27C on commit e73acca
-gave the figures below, and the open capacitive sensor read 282 periods in
-4967 clocks there, 352 ns or 0.57 of the 5 pF period.
+sampling. Each case prints what it checks, and a case with any failed
+check is listed as a miss at the end. ``signoff sim signoff/rcdc.toml logic
+--corner tt_1p20V_27C`` on commit 5541042 gave the figures below, and the
+open capacitive sensor read 282 periods in 4967 clocks there, 352 ns or 0.57
+of the 5 pF period.
 
 .. list-table::
    :header-rows: 1
@@ -1282,19 +1337,21 @@ gave the figures below, and the open capacitive sensor read 282 periods in
    * - count_error_max (5, 10 and 50 pF)
      - 0 counts
      - at most 1
-   * - failures (326 checks)
+   * - failures (38 cases, 518 checks, no case missed)
      - 0
      - 0
    * - reset_unknowns (96 cases of rcdc_logic, 12 of rcdc_counter)
      - 0
      - 0
    * - CPU
-     - 4.1 s
+     - 5.05 s
      -
 
 The planted fault range_branch_boundary judges R0 against the capacitive
-limits. On a patched copy of the same commit the bench read failures = 2,
-both at R0 with 8.2 kOhm, which read OUT_OF_RANGE.
+limits. On a patched copy of the same commit (``tclsh scripts/logic.tcl``)
+the bench read failures = 2 and missed one case, R0 with 8.2 kOhm, which
+read OUT_OF_RANGE. The patch was made again against that commit's
+sequencer, whose lines had moved.
 
 The first release after reset came 9985 ns after the reset was released
 (the logic bench of commit 1816096 on the sequencer of commit a9bb3ef). The sleep count released at 500 clock edges
@@ -1319,6 +1376,64 @@ ready rises, so the poll missed it and the run took 38 CPU seconds waiting
 (a run outside CI).
 The test now drops the request when busy rises and polls each clock, and
 the run takes about 2 CPU seconds.
+
+The host interface and the status codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design review's rows N9 to N12 found four failures of the host
+interface. Each now has its case in the logic bench. The bench of commit
+5541042 was run on the sequencer and logic of commit 565d75a, before the fixes
+(``tclsh scripts/logic.tcl`` on a copy), and read failures = 57 with 34 of
+38 cases missed, 43 of the failures at releases where the edge divider had
+not been cleared. On commit 5541042 the same bench read 0 failures and no
+missed case.
+
+A request while power_down was high was dropped, and the last result stayed
+valid. In the case that shows it, C1 read OK with 111 periods in 4894
+clocks, and a request for R1 under power_down then left ready high with
+status OK and those counts, so a host read C1's counts as R1's. The old
+bench even checked that such a request was ignored. The sequencer now takes
+every request, which clears ready on the next clock, and a request under
+power_down reads ABORTED without a release. The case checks that the
+result stays ABORTED with zero counts for 700 clocks after power_down
+falls.
+
+With request held high, ready lasted one clock, and the next clock read
+status OK with zero counts, because status kept its old value while the
+counts are gated by ready. Status now moves to NO_CONVERSION whenever a
+request is taken, so it reads no result while busy. A held request still
+starts the next conversion as ready rises, which keeps back-to-back
+conversions, and the port tables say that ready then lasts one clock.
+Before the fix the case read status OK with 0 periods on the clock after
+each ready.
+
+Windows under 32 cycles gave a too-fast threshold of zero, and the edge
+divider kept its count from one window to the next, so a short window
+read NO_EDGES or TOO_FAST by history, as a broken sensor would. The least
+window is now 500 cycles (10 us). The slowest valid sensor (50 pF at ss,
+3364 ns, its first edge at 0.64 of a period) gives its third edge by cycle
+447, and the too-fast threshold is then 15 divider toggles. A shorter
+window reads NO_CONVERSION without a release, where 499 cycles had read OK
+and 31 and 0 cycles NO_EDGES. pd now holds the divider clear through
+power-down, and the bench checks that it is zero at every release. Eight
+windows of 127 edges 70 ns apart, on the threshold's step, read TOO_FAST
+seven times and OUT_OF_RANGE once before the fix, and OUT_OF_RANGE every
+time after it. The reset test's conversions grew from 200 to 500 cycles
+to stay above the least window.
+
+The documents said that fewer than two edges read NO_EDGES, but periods
+count from the second edge, so two edges read NO_EDGES and three read OK
+with one period, as the two new cases show. The overview, the datasheet,
+these notes and the sequencer's comment now say fewer than three. The
+constraint's false path on the divider's reset claimed that osc_out was
+still when that reset was released, which a short reset in a window does
+not give. Reset sets pd, which now holds the divider clear as well, so the
+clear is released only at the clk edge that lowers pd, while the macro
+holds osc_out low. An edge that races that release would start the divider from another
+count, which moves the toggle count by at most one, and only the divider's
+top bit crosses into clk, through two flops. The constraint gives both
+reasons, and the path from clk to the divider's clear is false for the
+same ones.
 
 Real-number model
 -----------------
@@ -1441,7 +1556,7 @@ osc_out                                               clock osc of 2 ns, asynchr
 osc to clk (both synchronisers)                       at most 2 ns without clock latency, no hold check
 rst_n, request, branch, power_down, window_cycles     input delay 0.2 to 4.0 ns from the mean register clock
 every output, pd and sel included                     output delay 0 to 4.0 ns from the mean register clock
-rst_n to the edge divider                             false path, released while pd holds osc_out still
+rst_n and clk to the edge divider's clear             false path, released as pd falls, one bit crosses
 ===================================================== ==========================================================
 
 The port delays count from the mean clock arrival at the registers, so
@@ -1452,17 +1567,20 @@ of padding on each side.
 ================================ ============================================
 Figure                           Value
 ================================ ============================================
-worst setup slack                1.043 ns (slow, the edge divider at 2 ns)
+worst setup slack                1.059 ns (slow, the edge divider at 2 ns)
 worst setup slack on clk         12.892 ns (slow)
-worst hold slack                 0.112 ns (fast, synchroniser flop to flop)
+worst hold slack                 0.123 ns (fast, synchroniser flop to flop)
 detailed-routing violations      0
-standard cells (no fillers)      2,182 in 27,773 um2, 163 registers
-die                              300 um by 300 um
-CPU seconds                      338, of which 251 in detailed routing
+standard cells (no fillers)      2,205 in 28,034 um2, 163 registers
+die                              297 um by 297 um
+CPU seconds                      402, of which 301 in detailed routing
 ================================ ============================================
 
-The figures come from ``signoff sim signoff/rcdc.toml flow --corner
-tt_1p20V_27C -j 1 --samples 0`` on commit 407be8e.
+The figures come from ``make flow`` on commit 5541042, which added the
+divider's clear from pd and the least window. The run before them
+(``signoff sim signoff/rcdc.toml flow --corner tt_1p20V_27C -j 1 --samples
+0`` on commit 407be8e) gave 1.043 and 0.112 ns of slack, 2,182 cells and
+338 CPU seconds.
 
 The first run of rcdc_logic (``make flow`` on commit ae7a418) took 590 CPU
 seconds, 486 of them in detailed routing. One Metal3 spacing violation
@@ -1473,3 +1591,307 @@ each rail to the TopMetal1 ring ends 0.2 um from the pin, under the
 spacing of 0.21 um. With pins on the top and bottom edges only the
 violation is gone, and the site of padding cut the first routing
 iterations by about a third.
+
+Bias start-up row
+-----------------
+
+The bias cell's start-up deck is now the bench ``bias_startup`` of the
+whole-circuit sign-off (``benches/bias_startup.sp``), which the locked row
+of the same name holds at every corner. It prints ``failures`` for the row,
+and a case that fails is now a figure for the row, where the
+characterisation deck stopped the run at the first failure. A missing
+measure still voids the run. ``make char-bias_startup`` runs the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failures
+     - Slowest case to within 5%
+     - Reference current
+     - CPU seconds
+   * - tt_1p20V_27C
+     - 0
+     - 278.8 ns
+     - 3.89 uA
+     - 3.2
+   * - ss_1p08V_m40C
+     - 0
+     - 388.7 ns
+     - 1.90 uA
+     - 4.3
+   * - ff_1p32V_125C
+     - 0
+     - 181.4 ns
+     - 10.07 uA
+     - 5.1
+
+The figures come from ``signoff sim signoff/rcdc.toml bias_startup
+--corner CORNER`` on commit afcd6dd, which signoff marks met on the
+schematic. The slowest cases are the releases from power-down after the
+fast and the slow ramp and after the 10 us sleep, within 2 ns of each
+other at each corner. The copy held in power-down with pd from 1.08 V
+draws 51.5 nA with its three tails at ff_1p32V_125C, against 44.6 nA with
+pd at AVDD. The three runs add about 13 CPU seconds to the sign-off.
+
+The vref divider switch from AVDD
+---------------------------------
+
+vref followed DVDD through the gate of the divider's power-down switch,
+which the pd inverter drove to DVDD. The switch's on-resistance is part of
+the ratio, so with AVDD at 1.32 V at ss, -40 C the ratio read 0.80134 with
+DVDD at 1.08 V and 0.80072 at 1.32 V, about 0.07% of gain, as the design
+review's reading of the drawn leaves found it. The switch now
+takes its gate from an inverter on AVDD, driven from pd_a behind the level
+shifter, so the ratio follows AVDD alone. DVDD is the logic's supply, set
+and loaded by the hub chip's logic, while the trip point is meant to be a
+ratio of AVDD, and the fix costs two small devices. The gate's deck now
+prints the ratio of its third pass as well, in which DVDD sits at the other
+end of its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref_ratio
+     - cross_vref_ratio, DVDD at the other end
+   * - ss_1p32V_m40C
+     - 0.800715
+     - 0.800715 (DVDD 1.08 V)
+   * - ss_1p08V_m40C
+     - 0.801333
+     - 0.801333 (DVDD 1.32 V)
+   * - ff_1p32V_125C
+     - 0.801129
+     - 0.801133 (DVDD 1.08 V)
+   * - ff_1p08V_125C
+     - 0.801604
+     - 0.801609 (DVDD 1.32 V)
+
+The figures come from ``tclsh scripts/run_deck.tcl char/gate.sp CORNER``
+(``make char-gate`` and the crossings) on commit afcd6dd, schematic. The
+third pass has 48 fF of gates in place of the six sense cells as vref's
+load, so the hot pairs' difference of up to 5e-6 is not all DVDD's. The
+on-resistance now moves with AVDD, which shows in the supply sensitivity
+below. A wider switch would shrink that share, and was not tried. The sleep
+bench at ff_1p32V_125C gave 0.545 uA (``signoff sim signoff/rcdc.toml sleep
+--corner ff_1p32V_125C``, the same commit), and the planted fault
+vref_switch_on_supply, its gate now tied to dvdd in place of vref_on, still
+drew 16.97 uA there (the fault run of commit 6b62586 in the section on the
+model-moving fault).
+
+vref settling to 0.01%
+----------------------
+
+The budget of the design review is that vref lies within 0.01% of its
+final value by the second rising edge after release, where counting
+starts, at every corner and crossing. The gate's deck now prints the
+settling to 0.01% (``vref_settle_fine_ns``) beside that to 0.1%. A new
+deck, ``char/second_edge.sp``, releases the whole circuit with 8.2 kOhm on
+R1, where that edge comes soonest, and prints the edge's time from the pd
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - To 0.1%
+     - To 0.01%
+     - Second rising edge
+     - Margin
+   * - tt_1p20V_27C
+     - 128.8 ns
+     - 221.3 ns
+     - 451.5 ns
+     - 230 ns
+   * - ss_1p08V_m40C
+     - 162.1 ns
+     - 181.8 ns
+     - 526.1 ns
+     - 344 ns
+   * - ff_1p32V_125C
+     - 73.9 ns
+     - 209.9 ns
+     - 399.7 ns
+     - 190 ns
+   * - ss_1p32V_m40C
+     - 123.7 ns
+     - 245.6 ns
+     - 492.4 ns
+     - 247 ns
+   * - ff_1p08V_125C
+     - 93.7 ns
+     - 191.6 ns
+     - 411.3 ns
+     - 220 ns
+   * - tt_1p20V_m40C
+     - 112.7 ns
+     - 227.5 ns
+     - 452.7 ns
+     - 225 ns
+   * - tt_1p20V_125C
+     - 97.5 ns
+     - 200.2 ns
+     - 449.4 ns
+     - 249 ns
+
+Both decks ran with ``tclsh scripts/run_deck.tcl DECK CORNER`` on commit
+afcd6dd, schematic, and the second edge cost 20 to 31 CPU seconds a
+corner. Every case settles within the budget. The 0.01% band is 96 to
+127 uV, about the size of the simulator's own tolerance at reltol 1e-4, so
+ff_1p32V_125C ran again with reltol at 1e-6, vntol at 0.1 uV and abstol at
+0.1 pA, which gave 211.5 ns. The 20 ns of the first plan, which the
+section on vref settling above and the pending list name, was replaced by
+this budget.
+
+A model-moving fault in the gate
+--------------------------------
+
+The model-moving fault cboost_to_ground took Cboost's drive end to avss in
+the capacitive branch's SPICE file, reran cap_linearity at three corners
+(631 CPU seconds in CI), and the model figure it moved was seen only in a
+hand run. That file will not reach the simulated netlist once the core is
+drawn. The new slip, vref_divider_past_switch
+(``tests/faults/vref_divider_past_switch.patch``), wires the lower end of
+the divider's bottom unit in rcdc_gate to avss in place of vref_bottom, so
+the divider bypasses its power-down switch. It draws its full current in
+power-down, and awake its ratio leaves out the switch's on-resistance. Two
+named entries plant it. The first is caught by the sleep row at
+ff_1p32V_125C. The second runs ``make model-trip``, an own test that runs
+the model bench's trip point deck (``benches/model/static.sp``) at
+tt_1p20V_27C on the sign-off's netlists and fails when trip_ratio lies more
+than 1e-4 from the committed typical parameters
+(``rtl/model/tt_1p20V_27C.params``), about 0.014% of period.
+
+To learn what signoff prints for a fault, a small configuration outside
+the project with the sleep row at ff_1p32V_125C and the three entries ran
+whole (``signoff run`` on commit 6b62586). signoff printed ``PASS
+faults 3 of 3 items passed`` and nothing of the figures. Its report gives
+each item one line, the row's figure for a row (``caught by spec:sleep:
+17.0599 uA``) and for a command only that it exited and printed the
+``says`` text. signoff keeps the command's output in the run folder
+(``faults/NAME/command.log``), so ``make signoff`` now prints the figure
+lines of every fault's command log after the sign-off, and fails if there
+is none. The table gives the figures on the clean and the patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean copy
+     - Patched copy
+   * - trip_ratio
+     - 0.8010867 (the committed value)
+     - 0.8000408
+   * - vref_ratio
+     - 0.8010452
+     - 0.7999996
+   * - comparator_offset_mv
+     - 0.0498
+     - 0.0495
+   * - sleep, AVDD current at ff_1p32V_125C
+     - 0.545 uA
+     - 17.06 uA
+
+The sleep run of the fault cost about 25 CPU seconds and each trip point
+run 20 to 33, against 631 for cboost_to_ground. signoff runs the command on
+a clean copy as well, whose CPU the project's report does not see, since
+that log has another name. In all the two entries cost about 80 CPU
+seconds a sign-off, of which about 55 show in the project's CPU report.
+
+A first try at the faults alone (``signoff run signoff/rcdc.toml --only
+faults``) started the clean run of every row, the sequence and convert
+first, to have the passing items, and was stopped. The fault entries'
+own runs on that try gave the same figures.
+
+Operating point of the comparator's residual bench
+--------------------------------------------------
+
+On the extracted comparator at ss_1p08V_m40C every operating point of the
+sense_residual bench fell back to ngspice's transient one, which leaves
+the latches where that run put them. ngspice's default sparse solver met
+singular matrices at the joints between the rhigh segments of the
+extracted loads in gmin stepping,
+and source stepping failed after it. rshunt at 1 TOhm and at 1 GOhm,
+gminsteps and srcsteps at 100, gmin at 0.1 nS, nodesets on the ten bias
+cells and on the power-down copy did not change that. With KLU the first
+operating point converges by dynamic gmin stepping. The gain sweep's first
+point, the comparator just enabled 20 mV above its trip point, still fell
+back, and from 50 mV above it converges. The deck now sets KLU and starts
+its sweep 50 mV above the trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sense_residual
+     - Gain
+     - Tail margin
+     - CPU seconds
+   * - tt_1p20V_27C
+     - 0.1115%
+     - 28.6
+     - 0.194 V
+     - 136
+   * - ss_1p08V_m40C
+     - 0.0163%
+     - 28.7
+     - 0.069 V
+     - 175
+   * - ff_1p32V_125C
+     - 0.1103%
+     - 27.1
+     - 0.301 V
+     - 130
+
+The figures come from ``signoff sim signoff/rcdc_sense.toml sense_residual
+--corner CORNER`` on commit 6b62586, extracted, and no log holds a
+transient operating point. At tt_1p20V_27C the log still warns of a
+singular matrix five times, and converges. The CI of commit 27ca6c5, on
+the same cell, layout and deck but for these two lines, gave 0.034 to
+0.112%, 0.034% at ss_1p08V_m40C, so the residual there halved, while the
+tail margin stayed at the 0.069 V that the drawn comparator's section
+gives.
+KLU alone, with the sweep as before, gave the same figures at the three
+corners with its one fallback in the sweep at ss, after which the later
+operating points converged, so what moved the residual is the operating
+point that starts the transient. Which copy's delay moved was not
+traced. ``signoff run signoff/rcdc_sense.toml`` on commit c9e0d42 then
+passed DRC, LVS and the row at every corner with the same figures and no
+transient operating point, and ended SIGNOFF PASS. Its three runs, side by
+side, took 152, 189 and 143 CPU seconds, against 116, 222 and 110 in the
+CI of commit 27ca6c5. With KLU and the old sweep, one run at a time
+beside other work, they took 108, 179 and 106.
+
+Supply sensitivity with both supplies
+-------------------------------------
+
+``make char-supply_leak`` now also moves AVDD and DVDD together, as a hub
+chip that ties them does, and its figure script fits both lines. Run on
+commit 9a1ed36 (295 CPU seconds, typical, schematic), it gave these
+periods at 10 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supplies
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+     - Slope
+   * - AVDD, DVDD at 1.2 V
+     - 874.879 ns
+     - 872.136 ns
+     - 870.365 ns
+     - -2.156%/V
+   * - AVDD and DVDD together
+     - 874.875 ns
+     - 872.136 ns
+     - 870.372 ns
+     - -2.152%/V
+
+The AVDD slope was -1.86%/V on commit 5550fd3, before the divider
+switch's gate moved to AVDD. Its on-resistance, part of the divider's
+ratio, now falls as AVDD rises, which by hand gives about -0.3%/V, close
+to the change. Moving DVDD with AVDD changes the slope by 0.005%/V. The
+leak figures did not move (0.189% at 10 MOhm and 1.97% at 1 MOhm).

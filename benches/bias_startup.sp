@@ -98,6 +98,7 @@ set reference = "$&reference"
 
 save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) v(pd5) i(vavdd5) i(vavdd6)
 tran 1n 1.035m 0 2u
+.include benches/include/counts.spice
 let reference = $reference
 let reference_ua = reference*1e6
 echo "reference_ua = $&reference_ua"
@@ -195,14 +196,16 @@ if isplit = 1
 end
 let isplit_na = -isplit*1e9
 let startup_time_ns = worst*1e9
-echo "startup_failures = $&failures"
+echo "failures = $&failures"
 echo "startup_time_ns = $&startup_time_ns"
 echo "sleep_na = $&isleep_na"
 echo "sleep_split_na = $&isplit_na"
 echo "missing = $&missing"
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
-if (missing > 0) or (failures > 0)
-  echo "ERROR: bias start-up failed"
+* a failed case is a figure for the row; a missing measure voids the run
+if missing > 0
+  echo "ERROR: bias start-up bench has missing measures"
   quit 1
 end
 .endc
