@@ -32,6 +32,7 @@ save v(node) v(avdd) i(vswing)
 * a Newton attempt that diverges leaves the kit's OSDI pmos at a
 * non-finite iterate.
 dc vswing $&swing_low $&swing_high 0.05
+.include benches/include/counts.spice
 let last = length(v(node)) - 1
 let vn = v(node)
 let u1 = v(xclamp.upper1)
@@ -129,6 +130,7 @@ foreach fraction -0.25 0 0.6 1.2 1.8 2.4
   let bias = $fraction*vdd/1.32
   alter vswing dc = $&bias
   ac lin 1 1meg 1meg
+.include benches/include/counts.spice
   let omega = 2*pi*frequency
   let cell_ff = real(imag(-i(vswing))/omega*1e15)
   if cell_ff > $clamp_max
@@ -139,6 +141,7 @@ echo clamp_ff = $clamp_max
 if $clamp_max < 0.1
   echo ERROR: a capacitance measurement is missing
 end
+.include benches/include/inventory.spice
 shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end
