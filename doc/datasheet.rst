@@ -401,7 +401,11 @@ the last one, so nothing on the node touches the substrate.
    * - Clamp capacitance on the node
      - 60 fF
      - 3.08 fF
-EFFECT_ROWS
+   * - Period shift at 64 kOhm from the clamps
+       (``make char-clamp_effect`` on commit 069e295, schematic)
+     - 0.1%
+     - +0.0047%
+
 The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
 holds the node within this swing and is not ESD protection, so the sensor
 pins need the pad ring's own. At typical and slow corners the npn carries

@@ -229,6 +229,23 @@ then with the clamp's extraction of 79d5a8b:
      - 0.188%, six mismatch samples 0.174 to 0.200%
      - 348.7, samples 333 to 353 each
 
+``make char-clamp_effect`` on commit 069e295 (schematic, ff_1p32V_125C)
+ran res_linearity with and without the clamps. The 64 kOhm period moved by
++0.0047% (1673.812 against 1673.733 ns), where the first clamp moved it by
+-0.058%, and the residual stayed at 0.1478%.
+
+Three designs of the clamp were tried against clamp_forward, each recorded
+above. The npn13G2 upper stack failed at ff_1p32V_125C by its collectors'
+leak (0.229 V at a node of 1.0 V). The same with a hv pmos switch on the
+node failed the same way (0.234 V). The hv pmos upper stack with the npn13G2
+lower stack meets the row at ff_1p32V_125C on the schematic and on the
+extraction. At tt and ss the row stays open as a 'tool:' row of the
+pending list, for the two faults of the simulation above: the sign-off's
+extraction gives the npn its self-heating node, and the npn's currents
+there lie below what the solver resolves. ``make char-clamp`` stands in on
+the schematic. Q3's emitter-base junction standing 2.4 V in reverse at the
+top of the swing is open as well.
+
 Timing resistor curvature
 -------------------------
 
