@@ -12,6 +12,25 @@ $(addprefix char-,$(PASSIVE_DECKS)): char-%: netlists
 	  tclsh scripts/run_deck.tcl char/$*.sp $$corner | grep -E '^[a-z_0-9]+ = ' || exit 1; \
 	done
 
+# the clamp's lower stack with its inner nodes forced, bisected where the
+# sweep of char-clamp cannot resolve them, about 3 CPU s a corner. The
+# deck's npn must stay the cell's, and a transient operating point,
+# ngspice's last resort, need not be one.
+CLAMP_LOWER := 'XQ1 avss avss lower1 avss' 'XQ2 lower1 lower1 lower2 avss' 'XQ3 lower2 lower2 node avss'
+.PHONY: char-clamp_lower
+char-clamp_lower: netlists
+	@for device in $(CLAMP_LOWER); do \
+	  grep -q "^$$device npn13G2 selft=0 Nx=1$$" build/xschem/rcdc_clamp.spice || \
+	    { echo "ERROR: char/clamp_lower.sp no longer matches rcdc_clamp ($${device%% *})"; exit 1; }; \
+	done
+	@set -o pipefail; for corner in $(PASSIVE_CORNERS); do \
+	  echo "== clamp_lower $$corner"; \
+	  tclsh scripts/run_deck.tcl char/clamp_lower.sp $$corner | grep -E '^([a-z_0-9]+ = |ERROR)' || exit 1; \
+	  if grep -q 'Transient op' build/char/clamp_lower/$$corner/run.log; then \
+	    echo "ERROR: a transient operating point at $$corner"; exit 1; \
+	  fi; \
+	done
+
 # the eight capacitive points of the first bench against the five of
 # cap_linearity, at typical, run once outside CI
 CAP_POINTS := build/char/cap_points/tt_1p20V_27C

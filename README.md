@@ -207,8 +207,9 @@ against the circuit's trip point, `make logic-test` and `make flow` run the
 logic bench and the OpenROAD flow on their own, `make char-supply_leak`,
 `make char-pad_cap` and `make char-branches` give the datasheet's
 sensitivities, `make datasheet-plots` draws its curves from a sign-off's run
-folders, and `make char-clamp`, `make char-clamp_effect`,
-`make char-bias_startup` and `make char-gate` characterise single blocks.
+folders, and `make char-clamp`, `make char-clamp_lower`,
+`make char-clamp_effect`, `make char-bias_startup` and `make char-gate`
+characterise single blocks.
 
 The project needs these tools on the machine: the IHP SG13G2 kit under
 PDK_ROOT, xschem, ngspice 45 with its d_cosim and Icarus shim, Icarus
