@@ -242,8 +242,54 @@ lower stack meets the row at ff_1p32V_125C on the schematic and on the
 extraction. At tt and ss the row stays open as a 'tool:' row of the
 pending list, for the two faults of the simulation above: the sign-off's
 extraction gives the npn its self-heating node, and the npn's currents
-there lie below what the solver resolves. ``make char-clamp`` stands in on
-the schematic. Q3's emitter-base junction standing 2.4 V in reverse at the
+there lie below what the solver resolves. Two own checks stand in on the
+schematic. ``make char-clamp`` gives the upper stack, which converges.
+``make char-clamp_lower`` (``char/clamp_lower.sp``) forces lower1, lower2
+and the node with sources, so that no floating node is solved across
+femtoamperes, reads each npn's own terminal currents, which the model
+computes from its junction voltages, and finds lower1 and lower2 where the
+inner nodes balance by bisection and two steps of false position.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, node at the bottom of the swing
+     - Q1
+     - Q2
+     - Q3
+     - Upper pmos, each
+     - Balance
+   * - tt_1p20V_27C, -0.227 V
+     - 0.0037 V
+     - 0.0527 V
+     - 0.1709 V
+     - 0.162 V
+     - 1.7e-7
+   * - ss_1p08V_m40C, -0.205 V
+     - 0.0261 V
+     - 0.0539 V
+     - 0.1246 V
+     - 0.143 to 0.145 V
+     - 3.1e-10
+   * - ff_1p32V_125C, -0.25 V
+     - 0.0005 V
+     - 0.0406 V
+     - 0.2089 V
+     - 0.180 V
+     - 9.5e-5
+
+The lower stack's columns come from ``make char-clamp_lower`` and the upper
+column from ``make char-clamp``, both on commit 3e72367, schematic. Above
+AVSS every lower junction is reverse. At ff the forced check gives the DC
+sweep's inner voltages to 0.02 uV. With gmin at 1e-40, reltol at 1e-8 and
+vntol at 1e-15 the tt and ss figures stayed the same to six digits. The
+kit's npn with every terminal forced cycles under plain Newton for over
+10,000 iterations, so the deck starts each point with gmin stepping. The
+check also shows that the signed-off bench's current balance can pass a
+false point at ss, because its 1 fA floor exceeds every current there. That
+run's figure is withheld on other grounds (the extracted npn's
+self-heating node), but the floor stays a weakness of the bench's own
+check. Q3's emitter-base junction standing 2.4 V in reverse at the
 top of the swing is open as well.
 
 Timing resistor curvature
