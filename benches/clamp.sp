@@ -91,16 +91,17 @@ echo node_current_na = $&node_current_na
 
 * current balance at the lower inner nodes, from the npn's terminal
 * currents (collector ic + is, base ib, emitter ie), at each point as a
-* fraction of the node's own currents, which the 1 fA floor keeps from
+* fraction of the node's own currents, which the 0.1 fA floor keeps from
 * judging points where every current is below ngspice's resolution.
 * Converged points balanced within 0.7% (reltol is 1e-3), and the false
-* operating points met at 27 C within no better than 9.5%.
+* operating points met at 27 C within no better than 9.5%. A 1 fA floor
+* let a false point at -40 C through at 1.2%.
 let sum_lower1 = @q.xclamp.xq1.qnpn13g2[ie] + @q.xclamp.xq2.qnpn13g2[ib] + @q.xclamp.xq2.qnpn13g2[ic] + @q.xclamp.xq2.qnpn13g2[is]
 let big_lower1 = abs(@q.xclamp.xq1.qnpn13g2[ie]) + abs(@q.xclamp.xq2.qnpn13g2[ib]) + abs(@q.xclamp.xq2.qnpn13g2[ic] + @q.xclamp.xq2.qnpn13g2[is]) + 1e-30
 let sum_lower2 = @q.xclamp.xq2.qnpn13g2[ie] + @q.xclamp.xq3.qnpn13g2[ib] + @q.xclamp.xq3.qnpn13g2[ic] + @q.xclamp.xq3.qnpn13g2[is]
 let big_lower2 = abs(@q.xclamp.xq2.qnpn13g2[ie]) + abs(@q.xclamp.xq3.qnpn13g2[ib]) + abs(@q.xclamp.xq3.qnpn13g2[ic] + @q.xclamp.xq3.qnpn13g2[is]) + 1e-30
-let balance = vecmax(abs(sum_lower1)/(big_lower1 + 1e-15))
-let balance_lower2 = vecmax(abs(sum_lower2)/(big_lower2 + 1e-15))
+let balance = vecmax(abs(sum_lower1)/(big_lower1 + 1e-16))
+let balance_lower2 = vecmax(abs(sum_lower2)/(big_lower2 + 1e-16))
 if balance_lower2 > balance
   let balance = balance_lower2
 end

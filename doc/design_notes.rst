@@ -285,11 +285,12 @@ sweep's inner voltages to 0.02 uV. With gmin at 1e-40, reltol at 1e-8 and
 vntol at 1e-15 the tt and ss figures stayed the same to six digits. The
 kit's npn with every terminal forced cycles under plain Newton for over
 10,000 iterations, so the deck starts each point with gmin stepping. The
-check also shows that the signed-off bench's current balance can pass a
-false point at ss, because its 1 fA floor exceeds every current there. That
-run's figure is withheld on other grounds (the extracted npn's
-self-heating node), but the floor stays a weakness of the bench's own
-check. Q3's emitter-base junction standing 2.4 V in reverse at the
+check also showed that the signed-off bench's current balance passed a
+false point of the schematic at ss (1.2%, Q3 at 0.111 V), because its 1 fA
+floor exceeded every current there. The floor is now 0.1 fA, about what
+the solver resolves. With it the schematic runs at tt and ss are withheld
+(balance 11%) and ff still passes (0.7%), while at 0.01 fA ff failed as
+well. Q3's emitter-base junction standing 2.4 V in reverse at the
 top of the swing is open as well.
 
 Timing resistor curvature
