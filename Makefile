@@ -35,7 +35,7 @@ tcl-test:
 # on the patched copy are printed from its log. The counted CPU report runs
 # whatever the verdicts and fails over the budget; the measured CPU seconds
 # of each configuration are printed beside and gate nothing.
-SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost
+SIGNOFF_CONFIGS := rcdc rcdc_sense rcdc_mux6 rcdc_drive_pair rcdc_rztc rcdc_cint rcdc_cboost rcdc_clamp
 # the steps of make test before the sign-off, charged at their idle seconds
 COUNTED_STEPS := build tcl-test counter-test model-test
 signoff: build

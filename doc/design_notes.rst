@@ -70,6 +70,229 @@ On commit 29cc3f8, with res_linearity on six points, the same pair gave
 the same 64 kOhm periods and residuals of 0.14878% against 0.14803%, and
 ``make char-clamp`` gave the same ff figures as above.
 
+Clamp rebuilt for 0.22 V a junction
+-----------------------------------
+
+The first clamp's upper stack reached 0.411 V on its node-side junction at
+ff_1p32V_125C, because each p+/n-well junction is also a vertical pnp into
+the substrate and passes only 1/(1 + beta) of its current to the next one
+(design review, Q1). The rebuilt clamp is six hv pmos up to AVDD and three
+npn13G2 down to AVSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - Devices
+     - Why
+   * - upper, node to AVDD
+     - M1 to M6, sg13_hv_pmos, w 1 um, l 4 um, gate and drain on the
+       device's own n-well
+     - alike and in series, so each takes a sixth of the node's excess over
+       AVDD; a junction current only through the channel, so no gain into
+       the substrate and no collector leakage through the stack
+   * - lower, AVSS up to the node
+     - Q1 to Q3, npn13G2, base on collector, selft=0 in the schematic
+     - the emitter on the node sits in the base, inside the collector, so
+       nothing on the node touches the substrate
+
+The upper stack was first built of npn13G2, base on collector, as the
+review suggested. It failed for two reasons the review did not foresee.
+Each collector leaks to the substrate (85 pA at ff, 125 C in the kit's
+model, about 150 times the junction's saturation current), and that leak
+is fed from the node through every junction between it and the node. The
+node-side junction therefore sits at nVt·ln((N - 1)·leak/Is) whatever the
+node does above about 0.6 V, and more junctions make it worse: with five
+up it was 0.229 V at a node of only 1.0 V, with 0.42 nA drawn from the
+node all the while. And the node-side npn's collector is on the node, so at
+the bottom of the swing it is forward biased to the substrate by 0.25 V and
+drew 120 nA at -0.25 V. A hv pmos switch on the node (gate on AVSS, body on
+its drain) removed the second fault but not the first (0.234 V at a node of
+1.075 V, 0.48 nA). The pmos stack has neither fault. Its six devices share
+the excess exactly in the model (0.180 V each at 2.4 V, ff), M1's well stays
+12 mV above the substrate at -0.25 V, and the chain draws 0.79 nA at 2.4 V
+and almost nothing lower down. Its p+/n-well junctions are forward biased
+only by the device voltage, and their current is a small part of the
+channel's, so the unmodelled vertical pnp under them does not matter.
+
+The lower stack's node-side npn takes about half of |node| + nVt·ln(leak/Is)
+at the bottom of the swing, whatever the number of devices, because its
+collector (lower2) goes negative and its leak from the substrate flows
+through it: 0.209 V at -0.25 V at ff, where Q1 and Q2 take 0.0005 and
+0.041 V. At the top of the swing Q3's emitter-base junction stands 2.40 V in
+reverse (ff), beyond the kit model's vbe_max of 1.6 V. The model has no
+emitter-base breakdown, so no run shows what that costs. It is an open item.
+
+The bench (``benches/clamp.sp``, configuration ``signoff/rcdc_clamp.toml``)
+sweeps the node from -0.25 to 2.4 V at 1.32 V, scaled with the supply, and
+takes the largest forward voltage of every junction, the wells' and
+collectors' junctions to the substrate included. It runs with gmin at 1e-30
+and rshunt at 1e40 Ohm, and checks each point by the current balance at the
+two lower inner nodes (from the npn's own terminal currents) and by the
+spread of the six pmos voltages at the top. Converged points balance within
+0.7%. Where either check fails the figure is withheld.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_125C
+   * - largest forward junction, first clamp, schematic
+       (``make char-clamp`` on 565d75a, gmin's voltages at tt and ss)
+     - 0.363 V
+     - 0.514 V
+     - 0.411 V
+   * - largest forward junction, rebuilt clamp, schematic
+       (``signoff sim signoff/rcdc_clamp.toml clamp --schematic`` on 9b6ce3a)
+     - withheld (upper 0.162 V each)
+     - withheld (upper 0.143 to 0.145 V)
+     - 0.209 V (Q3), upper 0.180 V each
+   * - the same, extracted (``signoff run signoff/rcdc_clamp.toml`` on
+       79d5a8b)
+     - no operating point
+     - withheld
+     - 0.209 V
+   * - node current, rebuilt clamp, schematic
+     -
+     -
+     - 0.20 nA at -0.25 V, 0.79 nA at 2.4 V
+   * - clamp capacitance on the node, schematic and extracted
+     - 1.44 fF
+     - 1.60 fF
+     - 1.32 fF and 3.08 fF
+   * - node current, first clamp, schematic (``make char-clamp`` on 565d75a)
+     -
+     -
+     - 0.98 nA
+
+At tt and ss the npn gives no physical DC solution. Its junctions carry
+femtoamperes at 27 C and about 1e-20 A at -40 C, while the current
+resolution left by its internal resistors (7 to 400 Ohm) is near 1e-17 A.
+At -40 C the lower stack alone converged only with gmin at 1e-14, where
+gmin sets its voltages. At 27 C it ran down to gmin 1e-30 but gave false
+operating points below 1e-16. Over the whole swing the lower inner nodes
+reached false operating points at both corners: at 27 C lower1 and lower2
+sat near -0.25 V and the node drew up to 0.13 mA, with the inner nodes
+balanced only to 9.5 to 100%, and at -40 C the balance was 8 to 10%. The sign-off's extraction writes the npn without selft=0,
+and then the tt run finds no operating point at all. The hv pmos chain
+alone converges at both corners once abstol is raised to 1e-17 A (1e-20 A
+was enough at 27 C). At -40 C the
+lower stack's physical voltages can only be estimated: with its leak
+negligible the three junctions share |node|, and even leak-dominated the
+node-side one stays near half of |node| + nVt·ln(leak/Is), below 0.15 V.
+That estimate is not a simulation, and clamp_forward stays open at tt and
+ss.
+
+The kit's npn13G2 has a self-heating node. With selft=1 the DC sweeps at
+27 C stopped at the first point for every gmin from 1e-30 to 1e-12, and with
+selft=0 they ran. The clamp dissipates under a nanowatt, a temperature rise
+of microkelvins, so the schematic sets selft=0.
+
+DC sweeps of this cell were fragile in ngspice 45. Steps of 0.005 to
+0.025 V stopped with 'timestep too small' where 0.05 V ran through, and
+itl1 and itl2 at 1000 stopped where 500 ran, because ngspice carries each
+point into the next and a diverged Newton attempt leaves the OSDI pmos at a
+non-finite iterate. A pmos of l 8 um did not converge where 4 um did. An
+operating point taken point by point also stopped at the first point.
+
+The clamp is drawn by ``layout/rcdc_clamp.tcl`` as one row from AVSS to
+AVDD (660 um²): the kit's npn13G2 cell read from sg13g2_pr.gds after
+``gds readonly true``, each with a Metal1 loop joining base and collector,
+then six hv pmos from Magic's generator, each in its own n-well with a tap
+on its drain. The generator's guard ring drew pSD too close to the gate
+(pSD.i), so the well and tap are drawn by the script. DRC and LVS pass, and
+the clamp is simulated from the sign-off's own extraction, because
+``make extract-reduced`` knows MOS fingers and not the npn.
+
+The whole circuit with the rebuilt clamp, on the schematics of 9b6ce3a and
+then with the clamp's extraction of 79d5a8b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clamp
+     - Figure
+     - CPU seconds
+   * - ``signoff sim signoff/rcdc.toml sleep --corner ff_1p32V_125C``
+     - schematic, then extracted
+     - 0.542 uA, 0.542 uA (0.544 uA before)
+     - 28.3, 23.4
+   * - ``signoff sim signoff/rcdc.toml power --corner tt_1p20V_27C``
+     - schematic, then extracted
+     - 73.706 uA, 73.707 uA
+     - 100.6, 100.3
+   * - ``signoff sim signoff/rcdc.toml cap_linearity --corner ff_1p32V_125C``
+     - schematic
+     - 0.188%, six mismatch samples 0.174 to 0.200%
+     - 348.7, samples 333 to 353 each
+
+``make char-clamp_effect`` on commit 069e295 (schematic, ff_1p32V_125C)
+ran res_linearity with and without the clamps. The 64 kOhm period moved by
++0.0047% (1673.812 against 1673.733 ns), where the first clamp moved it by
+-0.058%, and the residual stayed at 0.1478%.
+
+Three designs of the clamp were tried against clamp_forward, each recorded
+above. The npn13G2 upper stack failed at ff_1p32V_125C by its collectors'
+leak (0.229 V at a node of 1.0 V). The same with a hv pmos switch on the
+node failed the same way (0.234 V). The hv pmos upper stack with the npn13G2
+lower stack meets the row at ff_1p32V_125C on the schematic and on the
+extraction. At tt and ss the row stays open as a 'tool:' row of the
+pending list, for the two faults of the simulation above: the sign-off's
+extraction gives the npn its self-heating node, and the npn's currents
+there lie below what the solver resolves. Two own checks stand in on the
+schematic. ``make char-clamp`` gives the upper stack, which converges.
+``make char-clamp_lower`` (``char/clamp_lower.sp``) forces lower1, lower2
+and the node with sources, so that no floating node is solved across
+femtoamperes, reads each npn's own terminal currents, which the model
+computes from its junction voltages, and finds lower1 and lower2 where the
+inner nodes balance by bisection and two steps of false position.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, node at the bottom of the swing
+     - Q1
+     - Q2
+     - Q3
+     - Upper pmos, each
+     - Balance
+   * - tt_1p20V_27C, -0.227 V
+     - 0.0037 V
+     - 0.0527 V
+     - 0.1709 V
+     - 0.162 V
+     - 1.7e-7
+   * - ss_1p08V_m40C, -0.205 V
+     - 0.0261 V
+     - 0.0539 V
+     - 0.1246 V
+     - 0.143 to 0.145 V
+     - 3.1e-10
+   * - ff_1p32V_125C, -0.25 V
+     - 0.0005 V
+     - 0.0406 V
+     - 0.2089 V
+     - 0.180 V
+     - 9.5e-5
+
+The lower stack's columns come from ``make char-clamp_lower`` and the upper
+column from ``make char-clamp``, both on commit 3e72367, schematic. Above
+AVSS every lower junction is reverse. At ff the forced check gives the DC
+sweep's inner voltages to 0.02 uV. With gmin at 1e-40, reltol at 1e-8 and
+vntol at 1e-15 the tt and ss figures stayed the same to six digits. The
+kit's npn with every terminal forced cycles under plain Newton for over
+10,000 iterations, so the deck starts each point with gmin stepping. The
+check also showed that the signed-off bench's current balance passed a
+false point of the schematic at ss (1.2%, Q3 at 0.111 V), because its 1 fA
+floor exceeded every current there. The floor is now 0.1 fA, about what
+the solver resolves. With it the schematic runs at tt and ss are withheld
+(balance 11%) and ff still passes (0.7%), while at 0.01 fA ff failed as
+well. Q3's emitter-base junction standing 2.4 V in reverse at the
+top of the swing is open as well.
+
 Timing resistor curvature
 -------------------------
 
