@@ -412,8 +412,9 @@ with short Icarus runs, and by profiling the CPU of a whole-circuit run.
        The clamp is drawn and has its own configuration. Its row is met at
        ff_1p32V_125C (0.209 V, extracted) and stays open at tt and ss, where
        the simulator gives no physical voltage.
-     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``; the creep record
-       (``make char-creep``, outside CI)
+     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml`` (met at ff, open at
+       tt and ss as a 'tool:' row); ``make char-clamp_lower`` and the creep
+       record (``make char-creep``), outside CI
    * - N3
      - Whole-circuit figures were marked "extracted" where the sign-off says
        "met on the schematic".
@@ -523,7 +524,10 @@ two DC decks of one pnpMPA.
        voltage and carry a small part of the channel's current, and three
        npn13G2 go down, whose node-side emitter sits inside its own
        collector.
-     - ``clamp_forward`` at every corner
+     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``, met at
+       ff_1p32V_125C and open at tt and ss as a 'tool:' row, where
+       ``make char-clamp_lower`` and ``make char-clamp`` stand in (outside
+       CI)
    * - Q2
      - A budget on iterations and matrix size alone misses device cost, the
        steps outside ngspice were not counted, and a slower machine turns
