@@ -207,9 +207,11 @@ against the circuit's trip point, `make logic-test` and `make flow` run the
 logic bench and the OpenROAD flow on their own, `make char-supply_leak`,
 `make char-pad_cap` and `make char-branches` give the datasheet's
 sensitivities, `make datasheet-plots` draws its curves from a sign-off's run
-folders, and `make char-clamp`, `make char-clamp_lower`,
-`make char-clamp_effect`, `make char-bias_startup` and `make char-gate`
-characterise single blocks.
+folders, `make char-clamp`, `make char-clamp_lower`,
+`make char-clamp_effect` and `make char-gate` characterise single blocks,
+`make char-creep` records the period's creep after release, and
+`make cpu-calibrate` fits the counted CPU budget's weights on an idle
+machine.
 
 The project needs these tools on the machine: the IHP SG13G2 kit under
 PDK_ROOT, xschem, ngspice 45 with its d_cosim and Icarus shim, Icarus
