@@ -293,6 +293,52 @@ the solver resolves. With it the schematic runs at tt and ss are withheld
 well. Q3's emitter-base junction standing 2.4 V in reverse at the
 top of the swing is open as well.
 
+Creep after release
+~~~~~~~~~~~~~~~~~~~
+
+``make char-creep`` records 5 pF on C1 and 64 kOhm on R1 from release to
+the fortieth edge at ff_1p32V_125C, on the sign-off's netlists, and gives
+each period against the one from e39 to e40. It ran once with the first
+clamp (commit f35df11) and once with the rebuilt one (commit 069e295),
+outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 5 pF, first clamp
+     - 5 pF, rebuilt clamp
+     - 64 kOhm, first clamp
+     - 64 kOhm, rebuilt clamp
+   * - period from e39 to e40
+     - 522.81 ns
+     - 522.88 ns
+     - 1683.02 ns
+     - 1683.35 ns
+   * - first counted period, e2 to e3
+     - -0.0843%
+     - -0.0006%
+     - -0.1106%
+     - -0.0011%
+   * - wake-up bench's reference, e4 to e5
+     - -0.0437%
+     - -0.0008%
+     - -0.0475%
+     - +0.0000%
+   * - largest departure of any period from e2 on
+     - 0.0843%
+     - 0.0010%
+     - 0.1106%
+     - 0.0011%
+
+With the first clamp the period crept up over the first dozen periods, as
+the upper wells charged after release, and the wake-up reference sat
+0.044 to 0.048% below the settled period, just inside a tenth of the
+wake-up limit (0.05%). With the rebuilt clamp no period departs from the
+settled one by more than 0.0011%, and the reference sits within 0.0008% of
+it, so the wake-up bench keeps its reference. The rebuilt run took 1,436
+CPU seconds.
+
 Timing resistor curvature
 -------------------------
 
