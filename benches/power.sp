@@ -3,9 +3,8 @@
 .param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 .include benches/include/release.spice
-* The capacitive runs keep ngspice's default trtol of 7, which the 50 pF
-* point stands over 21 perturbed runs. trtol=1 is for the fast resistive edges.
-.options trtol=7
+* At the sign-off's trtol of 1. With the rebuilt clamp, trtol at 7 stopped
+* 1 of 21 perturbed runs at a 2 ns and at a 1 ns step.
 
 .control
 set num_threads=1
