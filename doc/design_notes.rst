@@ -1276,6 +1276,78 @@ every configuration in 11,507 CPU seconds (res_linearity 1,310, crosstalk
 227). The margin to the budget is 4%, less than the day-to-day spread of
 this machine, so the next row that joins the sign-off must pay for itself.
 
+Convergence with the rebuilt clamp, KLU and xtrtol
+--------------------------------------------------
+
+``make convergence`` scored its six cases in 21 load variants each on the
+schematics of commit 069e295, with the rebuilt clamp, first with the
+sign-off's options and then with each lever. Each set ran on its own copy
+of the tree, beside the others on the same machine, so its CPU seconds
+compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Sign-off's options
+     - KLU, and xtrtol=7 in the XSPICE decks
+     - xtrtol=7 alone
+   * - 50 pF point of cap_linearity, ss_1p08V_m40C
+     - 0 of 21 (211 s a run)
+     - 0 of 21 (194 s)
+     -
+   * - convert to 40 us, ss_1p08V_m40C
+     - 0 of 21 (359 s)
+     - 0 of 21 (316 s)
+     - 0 of the 20 run, the same waveforms
+   * - 8.2 kOhm point of res_linearity, typical
+     - 0 of 21 (71 s)
+     - 0 of 21 (66 s)
+     -
+   * - power, typical, 2 ns, trtol at 7
+     - 1 of 21 (k = -2, 6.80 us)
+     - 1 of 21 (k = +9, 0.69 us)
+     -
+   * - sequence, 50 pF start, typical
+     - 0 of 21 (59 s)
+     - 0 of 21 (54 s)
+     - 0 of 21, the same waveforms
+   * - sequence, 64 kOhm start, typical
+     - 0 of 21 (74 s)
+     - 0 of 21 (71 s)
+     - 0 of 21, the same waveforms
+   * - all
+     - 1 of 126, 17,428 CPU seconds
+     - 1 of 126, 15,699 CPU seconds
+     -
+
+The 50 pF point that stopped once in 21 before the clamp was rebuilt
+stopped in none of the 21 with either solver, so convergence_cap50 is
+closed. KLU moved no period by more than 0.0003% on convert, 0.0001% on
+the 50 pF point and 0.0008% on the sequence's 50 pF start, against the
+same load variants on the default solver, and saved 6 to 12% of the CPU.
+It stopped the power case once, and so did the default solver at another
+variant. ``tclsh scripts/convergence.tcl -cases power -steps N -trace T``
+traced both stops to branch 1's comparator edge, where the sense cell's
+inner nodes, the mux and the drive pair reach kilovolts within one Newton
+attempt across a 2 ns step, as in the section on convergence. Both
+messages named a clamp's npn, the last device loaded. The power case then
+ran again at a 1 ns step with trtol at 7 and stopped at k = 0 (1.56 us),
+and at 2 ns with the sign-off's trtol of 1 it stopped 0 of 21 (58 CPU
+seconds a run against 52). The power bench now runs at trtol 1, which
+moved its AVDD current by +0.03% (73.64 against 73.61 uA) on the same
+variants. KLU was not scored again with that bench and stays out, since
+every lever must stop no case.
+
+``set xtrtol=7`` in the deck's control block changed nothing. The convert
+and sequence runs with it gave waveforms identical to the byte to those
+without. A short deck with an adc_bridge shows why: ngspice 45 takes
+xtrtol only when no trtol option is given, and the sign-off's options set
+trtol=1 for every deck. Giving it would mean taking trtol out of the
+sign-off's options and back into each resistive deck, a change that the
+target would have to score again, so it was not tried. The decks carry no
+xtrtol line.
+
 Counted CPU budget
 ------------------
 

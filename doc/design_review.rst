@@ -462,9 +462,14 @@ with short Icarus runs, and by profiling the CPU of a whole-circuit run.
      - Extraction couplings make a drawn core dear with the default solver,
        while KLU stopped one convert and xtrtol was unscored.
      - high
-     - N8_FIX
-     - ``make convergence`` with each lever (design notes); the core's
-       equivalence table is not built yet
+     - ``make convergence`` scored KLU and xtrtol on the rebuilt clamp. KLU
+       moved no period by 0.001% and saved 6 to 12% of the CPU, but stopped
+       the power case once in 21, so it stays out. xtrtol in a deck does
+       nothing while the sign-off's options set trtol, so no deck carries
+       it. The power bench moved to trtol 1, which stopped 0 of 21. The
+       drawn core's couplings are not built yet.
+     - ``make convergence`` with each lever, outside CI (design notes); the
+       counted budget in ``.ci/run``; not built yet for the drawn core
    * - N9
      - A request under power_down was dropped and the last result stayed
        valid, so the host could read C1's counts as R1's.
