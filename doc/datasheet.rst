@@ -130,9 +130,9 @@ Each figure is from ``signoff run signoff/rcdc.toml`` within ``.ci/run`` on
 a clean clone of commit 27ca6c5, on 2026-12-23, unless another run is named.
 signoff labels a whole-circuit row "met on the schematic", since the core
 is not drawn whole yet. "Leaves extracted" marks such a run, in which the
-six drawn leaves are simulated from their reduced extraction and the clamp
-from signoff's own, while the gate, bias and output buffer are schematics
-and the wires between leaves are estimated loads. "Schematic" marks a run
+six drawn leaves are simulated from their reduced extraction, while the
+clamp, gate, bias and output buffer are schematics and the wires between
+leaves are estimated loads. "Schematic" marks a run
 on schematics alone, "extracted" a drawn leaf's own row, and "model" a run
 of the real-number model.
 

@@ -203,8 +203,20 @@ AVDD (660 um²): the kit's npn13G2 cell read from sg13g2_pr.gds after
 then six hv pmos from Magic's generator, each in its own n-well with a tap
 on its drain. The generator's guard ring drew pSD too close to the gate
 (pSD.i), so the well and tap are drawn by the script. DRC and LVS pass, and
-the clamp is simulated from the sign-off's own extraction, because
+the clamp's row is judged on the sign-off's own extraction, because
 ``make extract-reduced`` knows MOS fingers and not the npn.
+
+The whole circuit first simulated the clamp from that extraction too, whose
+npn carries the kit's self-heating node, since signoff cannot give it
+selft=0. On commit 1d5dd07, ``signoff sim signoff/rcdc.toml cap_linearity
+sleep crosstalk --corner ff_1p32V_125C`` then stopped crosstalk at 0.61 us
+and two of the six mismatch samples of cap_linearity with 'timestep too
+small', each message naming branch 1's clamp. On a copy of the same tree
+whose whole circuit takes the clamp's schematic (selft=0), the same command
+with six samples ran crosstalk and all six samples of cap_linearity
+(0.1876%, samples 0.184 to 0.198%), though one of six crosstalk samples,
+which CI does not run, stopped at 2.39 us. The whole circuit therefore
+simulates the clamp's schematic, and that item stays open.
 
 The whole circuit with the rebuilt clamp, on the schematics of 9b6ce3a and
 then with the clamp's extraction of 79d5a8b:

@@ -556,7 +556,7 @@ two DC decks of one pnpMPA.
      - medium
      - The clamp is drawn from the kit's npn13G2 cell and Magic's hv pmos,
        which Magic extracts and netgen matches, so no stand-in is left. The
-       whole circuit simulates the clamp from the sign-off's own
-       extraction.
+       whole circuit simulates the clamp's schematic, since the sign-off's
+       extraction gives its npn a self-heating node that stopped runs.
      - the clamp's LVS and its row on the extracted netlist in
        ``signoff/rcdc_clamp.toml``

@@ -2,22 +2,25 @@
 # charges as they are. scripts/cpu_calibrate.tcl copies these lines into
 # scripts/cpu_weights.tcl; doc/design_notes.rst names the runs behind them.
 
-# make test before the sign-off
-dict set cpu_weights step build 12
-dict set cpu_weights step tcl-test 5
-dict set cpu_weights step counter-test 2
-dict set cpu_weights step model-test 20
+# make test before the sign-off, timed on a clean clone
+dict set cpu_weights step build 6
+dict set cpu_weights step tcl-test 2
+dict set cpu_weights step counter-test 1
+dict set cpu_weights step model-test 9
 
 # signoff's own work in each configuration: DRC, LVS, extraction, the
-# copies of its planted faults and the verdict
+# copies of its planted faults and the verdict. The leaves' are their
+# configurations' CPU seconds less their simulations', rounded up; the
+# whole circuit's, the command benches' and the fault's stay from the
+# slower machine of the first calibration.
 dict set cpu_weights configuration rcdc 80
-dict set cpu_weights configuration rcdc_sense 45
-dict set cpu_weights configuration rcdc_mux6 25
-dict set cpu_weights configuration rcdc_drive_pair 26
-dict set cpu_weights configuration rcdc_rztc 50
-dict set cpu_weights configuration rcdc_cint 26
-dict set cpu_weights configuration rcdc_cboost 26
-dict set cpu_weights configuration rcdc_clamp 40
+dict set cpu_weights configuration rcdc_sense 16
+dict set cpu_weights configuration rcdc_mux6 17
+dict set cpu_weights configuration rcdc_drive_pair 13
+dict set cpu_weights configuration rcdc_rztc 15
+dict set cpu_weights configuration rcdc_cint 13
+dict set cpu_weights configuration rcdc_cboost 14
+dict set cpu_weights configuration rcdc_clamp 15
 
 # the part of each command bench outside ngspice
 dict set cpu_weights command model 3

@@ -86,9 +86,11 @@ reduced extraction of the same layouts (`make extract-reduced`, part of
 device and shorted dummies are dropped, with every extracted capacitance
 kept. The design notes give its equivalence runs. The clamp is drawn by its
 own script (`layout/rcdc_clamp.tcl`) from the kit's npn13G2 cell and hv
-pmos, and the whole circuit simulates it from signoff's own extraction. The
-gate, bias and output buffer are not drawn yet and are simulated from their
-schematics.
+pmos, and its row is judged on signoff's extraction. The whole circuit
+simulates the clamp's schematic, because signoff's extraction gives its
+npn the kit's self-heating node, which stopped whole-circuit runs (design
+notes). The gate, bias and output buffer are not drawn yet and are
+simulated from their schematics.
 
 | Leaf | Row | Limit | Least to worst over the corners | Kind |
 |---|---|---|---|---|
