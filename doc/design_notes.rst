@@ -1408,7 +1408,54 @@ then fitted to the runs of a sign-off, each equation weighed by the square
 root of its seconds (``make cpu-calibrate``, ``scripts/cpu_calibrate.tcl``,
 which writes ``scripts/cpu_weights.tcl``).
 
-CALIBRATION_RUN_TEXT
+The weights in use come from one calibration run on 2026-12-24, on commit
+1d5dd07, on a machine of this kind with nothing else running. It ran the
+seven leaf configurations one after another (``signoff run``) beside three
+``signoff sim`` runs of the whole circuit (convert and power at
+tt_1p20V_27C, cap_linearity with its six mismatch samples, sleep and
+crosstalk at ff_1p32V_125C, and res_linearity, wakeup and bias_startup at
+ss_1p08V_m40C), at most eight simulations at a time on eight cores, and
+then ``make cpu-calibrate``, which ran the unit decks one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weight
+     - Value
+   * - PSP103 MOS, an iteration
+     - 3.156 us
+   * - VBIC npn13G2
+     - 2.494 us
+   * - r3_cmc resistor segment
+     - 0.767 us
+   * - BJT (pnpMPA)
+     - 0.397 us
+   * - diode
+     - 0.143 us
+   * - linear element
+     - 0.030 us
+   * - matrix non-zero an iteration, default solver and KLU
+     - 0.039 and 0.041 us
+   * - time point
+     - 0
+   * - run
+     - 0.078 s
+
+The 33 runs took 3,363 CPU seconds and count 3,314. Each run of more than
+10 CPU seconds lies within -19 to +21% of its own seconds, and the shorter
+runs within -52 to +87%, the clamp's DC sweeps worst. Two of the
+whole-circuit runs stopped (see the clamp's section) and still count what
+they ran. The steps of ``make test`` before the sign-off were timed on a
+clean clone (build 5.1, Tcl tests 1.9, counter test 0.5 and model test
+8.2 CPU seconds, charged 6, 2, 1 and 9), and each leaf configuration's own
+checks are its CPU seconds less its simulations' (12 to 16 s). The whole
+circuit's own checks (80 s), the tools of its command benches (the flow
+400 s) and the planted fault's copies (60 s) keep the figures of the
+preliminary calibration of the same day, whose machine ran the MOS unit
+deck 1.8 times slower, so they are charged high. Two machines of the same
+kind thus differed by 1.8 times on the same deck, which is why the budget
+is counted once against one named run.
+
 
 Datasheet runs outside CI
 -------------------------
