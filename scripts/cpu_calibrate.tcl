@@ -242,7 +242,10 @@ proc cpu_calibrate::main {argv} {
     puts $handle "# with the steps outside ngspice from scripts/[file tail $constants]; do not edit by hand."
     puts $handle "set cpu_weights \[dict create\]"
     puts $handle "dict set cpu_weights budget 11000"
-    foreach type [lsort [concat $seen_types [dict keys $costs]]] {
+    # every linear type, since the unit deck prices them together and a
+    # later run may hold one that the calibration runs did not
+    variable linear
+    foreach type [lsort [concat $seen_types [dict keys $costs] $linear]] {
         if {$type eq "linear" || [info exists written($type)]} {
             continue
         }

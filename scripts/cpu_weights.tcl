@@ -5,11 +5,17 @@ set cpu_weights [dict create]
 dict set cpu_weights budget 11000
 dict set cpu_weights device ASRC 2.990847e-08
 dict set cpu_weights device BJT 3.969099e-07
+dict set cpu_weights device CCCS 2.990847e-08
+dict set cpu_weights device CCVS 2.990847e-08
 dict set cpu_weights device Capacitor 2.990847e-08
 dict set cpu_weights device Diode 1.427808e-07
+dict set cpu_weights device Inductor 2.990847e-08
+dict set cpu_weights device Isource 2.990847e-08
 dict set cpu_weights device PSP103VA 3.155970e-06
 dict set cpu_weights device Resistor 2.990847e-08
 dict set cpu_weights device VBIC 2.493760e-06
+dict set cpu_weights device VCCS 2.990847e-08
+dict set cpu_weights device VCVS 2.990847e-08
 dict set cpu_weights device Vsource 2.990847e-08
 dict set cpu_weights device adc_bridge 3.155970e-06
 dict set cpu_weights device d_cosim 3.155970e-06

@@ -4,8 +4,11 @@
 .param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 * Ten comparators with their self-biased bias need more than the default
-* 100 iterations for the operating point at ss, -40 C.
-.options itl1=500
+* 100 iterations for the operating point at ss, -40 C. With the rebuilt
+* clamp's npn the default solver found none there even so, and fell back
+* to a transient operating point, while KLU converges and gives the same
+* trip point and resistances to the sixth digit.
+.options itl1=500 klu
 
 * released, C1 picked
 vpd pd_host 0 0
