@@ -86,8 +86,12 @@ proc main {} {
 
     # trip point, drivers, timing resistor, leakage
     set static [simulate static]
-    foreach key {trip_voltage r_up r_down r_d_up r_d_down r_rise r_fall rise_e fall_e leakage_rise leakage_fall vref} {
+    foreach key {trip_voltage r_up r_down r_d_up r_d_down r_rise r_fall rise_e fall_e vref} {
         set $key [figure $static $key]
+    }
+    set clamp [simulate leakage]
+    foreach key {leakage_rise leakage_fall} {
+        set $key [figure $clamp $key]
     }
     check_range rise_e $rise_e [expr {0.5 * $vdd}] $vdd
     check_range fall_e $fall_e 0 [expr {0.5 * $vdd}]

@@ -1,14 +1,11 @@
-* Model characterisation: trip point, driver and timing resistances, node leakage
+* Model characterisation: trip point, driver and timing resistances
 * C1's node is held by vnode with the loop open; pd low, sel on C1.
 .param code=1
 .param c0=10p c1=10p c2=10p r0=20k r1=20k r2=20k
 .include benches/include/macro.spice
 * Ten comparators with their self-biased bias need more than the default
-* 100 iterations for the operating point at ss, -40 C. With the rebuilt
-* clamp's npn the default solver found none there even so, and fell back
-* to a transient operating point, while KLU converges and gives the same
-* trip point and resistances to the sixth digit.
-.options itl1=500 klu
+* 100 iterations for the operating point at ss, -40 C.
+.options itl1=500
 
 * released, C1 picked
 vpd pd_host 0 0
@@ -25,9 +22,6 @@ vnode csns1 0 {node_rise}
 * into D in the rising half and drawn from it in the falling half
 idrive cdrv1 0 dc -50u
 
-* clamp alone, for the node leakage
-vprobe probe 0 {node_rise}
-xclamp_probe probe avdd 0 rcdc_clamp
 
 .control
 set num_threads=1
@@ -39,10 +33,9 @@ let rise_current = i(vnode)
 let rise_e = v(xdut.xcore.xbranch1.e)
 let r_up = (supply - rise_e) / rise_current
 let r_rise = (rise_e - v(csns1)) / rise_current
-let leakage_rise = i(vprobe)
 let r_d_down = v(cdrv1) / 50e-6
 let vref = v(xdut.xcore.vref)
-print r_up r_rise rise_e rise_current leakage_rise vref r_d_down
+print r_up r_rise rise_e rise_current vref r_d_down
 * trip sweep within 10 mV of vref
 let sweep_low = vref - 0.01
 let sweep_high = vref + 0.01
@@ -53,7 +46,6 @@ set half = "$&half"
 
 * falling half: E low through R_dn
 alter vnode dc = $&node_fall
-alter vprobe dc = $&node_fall
 alter idrive dc = 50e-6
 op
 .include benches/include/counts.spice
@@ -61,9 +53,8 @@ let fall_current = -i(vnode)
 let fall_e = v(xdut.xcore.xbranch1.e)
 let r_down = fall_e / fall_current
 let r_fall = (v(csns1) - fall_e) / fall_current
-let leakage_fall = i(vprobe)
 let r_d_up = (supply - v(cdrv1)) / 50e-6
-print r_down r_fall fall_e fall_current leakage_fall r_d_up
+print r_down r_fall fall_e fall_current r_d_up
 
 * trip point, where cmp falls as the node rises. A sweep down from above
 * the trip point found the same point at tt but no operating point at its
