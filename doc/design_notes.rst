@@ -1360,6 +1360,27 @@ sign-off's options and back into each resistive deck, a change that the
 target would have to score again, so it was not tried. The decks carry no
 xtrtol line.
 
+Model bench's operating point with the rebuilt clamp
+----------------------------------------------------
+
+The first CI run with the rebuilt clamp (commit a751bac) failed
+model_agreement at ss_1p08V_m40C. The trip point deck's operating point
+found no solution on the default solver there and fell back to a
+transient one, which the model script refuses, since it leaves the
+comparators' latches wherever they fall. KLU (commit 6263f68) converged at
+ss but met a singular matrix at an rppd node at ff_1p32V_125C and found no
+solution at all, and no option tried on either solver (itl1, noopiter,
+gminsteps, srcsteps, pivtol, pivrel, gmin) served all three corners. The
+deck held one more clamp of its own, alone on a source, to read the node
+leakage, and without it the default solver converged at every corner with
+no fallback. That clamp now runs in its own deck
+(``benches/model/leakage.sp``). On commit 649baf3, ``signoff sim
+signoff/rcdc.toml model`` then gave model_agreement of 0.002 to 0.0225% at
+the three corners with no transient operating point in any log, and the
+trip point, resistances and vref were those of the KLU runs to the sixth
+digit. The leakage reads -9e-12 to -6.6e-11 A, which is the 10 pS gmin of
+the sign-off's options across the clamp's junctions, not the clamp.
+
 Counted CPU budget
 ------------------
 
