@@ -103,11 +103,14 @@ simulated from their schematics.
 | rcdc_clamp | clamp_forward | at most 0.22 V | 0.209 V at ff; open at tt and ss | extracted |
 
 The figures come from the same CI run, in which each leaf passed DRC and
-LVS in its own configuration, except the clamp's, which come from
-`signoff run signoff/rcdc_clamp.toml` on commit 79d5a8b. There the clamp
-passed DRC and LVS, and ngspice gave no physical DC solution of the npn at
-tt and ss, so the row is unmet there (Design notes, 'Clamp rebuilt for
-0.22 V a junction').
+LVS in its own configuration. The clamp's configuration ended SIGNOFF OPEN,
+because ngspice gives no physical voltage of its npn at tt and ss, where
+signoff's extraction carries the kit's self-heating node and the junction
+currents lie below what the solver resolves. That row stands in
+`signoff/pending` as a tool item. On the schematic, `make char-clamp_lower`
+(outside CI) forces the lower stack's inner nodes and gives 0.171 V at tt
+and 0.125 V at ss, with the upper pmos at 0.162 and 0.145 V (design notes,
+'Clamp rebuilt for 0.22 V a junction').
 
 ## Ports of rcdc_top
 
