@@ -383,8 +383,8 @@ the last one, so nothing on the node touches the substrate.
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Rating at ff_1p32V_125C (``signoff run signoff/rcdc_clamp.toml`` on
-       commit 79d5a8b, extracted)
+   * - Rating at ff_1p32V_125C (``signoff run signoff/rcdc_clamp.toml``
+       in the CI run above, extracted)
      - Budget
      - Figure
    * - Node swing swept
@@ -413,8 +413,12 @@ the last one, so nothing on the node touches the substrate.
 The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
 holds the node within this swing and is not ESD protection, so the sensor
 pins need the pad ring's own. At typical and slow corners the npn carries
-femtoamperes and less, below what the simulator resolves, so no junction
-figure is given there. At the top of the swing the last npn's emitter-base
+femtoamperes and less, below what the simulator resolves in a sweep, so the
+signed-off row gives no figure there. A check that forces the lower
+stack's inner nodes and balances the devices' own currents
+(``make char-clamp_lower`` on commit 3e72367, schematic) gives 0.171 V at
+tt_1p20V_27C and 0.125 V at ss_1p08V_m40C on the node-side npn, and
+``make char-clamp`` gives each upper pmos 0.162 and 0.145 V there. At the top of the swing the last npn's emitter-base
 junction stands 2.4 V in reverse, beyond the 1.6 V of the kit model's
 operating range.
 
