@@ -127,7 +127,7 @@ Electrical characteristics
 --------------------------
 
 Each figure is from ``signoff run signoff/rcdc.toml`` within ``.ci/run`` on
-a clean clone of commit 27ca6c5, on 2026-12-23, unless another run is named.
+a clean clone of commit 649baf3, on 2026-12-24, unless another run is named.
 signoff labels a whole-circuit row "met on the schematic", since the core
 is not drawn whole yet. "Leaves extracted" marks such a run, in which the
 six drawn leaves are simulated from their reduced extraction, while the
@@ -148,28 +148,28 @@ of the real-number model.
      - Kind
    * - Capacitive linearity, worst residual of reading, 5 to 50 pF
      - 0.5%
-     - 0.167%
-     - 0.164%
-     - 0.179%
+     - 0.166%
+     - 0.165%
+     - 0.188%
      - schematic, leaves extracted
    * - The same, six mismatch samples
      - 0.5%
-     - 0.168 to 0.179%
+     - 0.164 to 0.173%
      -
      -
      - schematic, leaves extracted
    * - Resistive linearity, worst residual of reading, 8.2 to 64 kOhm
      - 0.5%
-     - 0.266%
-     - 0.320%
+     - 0.265%
+     - 0.315%
      - 0.218%
      - schematic, leaves extracted
    * - Crosstalk, period shift at 10 pF as both other capacitive branches
        go from open to 50 pF
      - 0.3%
-     - 0.0012%
-     - 0.0006%
      - 0.0004%
+     - 0.0005%
+     - 0.0003%
      - schematic, leaves extracted
    * - Conversion count error at 10 pF, 100 us
      - 1 count
@@ -185,13 +185,13 @@ of the real-number model.
      - schematic, leaves extracted
    * - Model against transistors, period at 10 pF
      - 0.5%
+     - 0.023%
      - 0.019%
-     - 0.017%
-     - 0.058%
+     - 0.002%
      - model, and schematic with leaves extracted
    * - Capacitive gain drift, larger half-range slope
      - 100 ppm/C (stretch)
-     - 53.1 ppm/C
+     - 53.9 ppm/C
      -
      -
      - schematic, leaves extracted
@@ -215,15 +215,15 @@ extracted, same CI run).
    * - Capacitive gain, ns/pF
      - 52.43
      - 58.43
-     - 47.06
+     - 47.07
    * - Capacitive offset, ns
-     - 357.5
-     - 443.4
-     - 288.0
+     - 357.6
+     - 443.5
+     - 288.5
    * - Resistive gain, ns/kOhm
-     - 28.62
+     - 28.63
      - 31.31
-     - 25.96
+     - 25.98
    * - Resistive offset, ns
      - 32.6
      - 51.6
@@ -277,10 +277,10 @@ Sensitivities
      - 0.71% (tt)
      - ``make char-pad_cap``, schematic
    * - Capacitive gain drift, -40 to 27 C
-     - -33.8 ppm/C
+     - -33.7 ppm/C
      - gain_drift, schematic with the leaves extracted
    * - Capacitive gain drift, 27 to 125 C
-     - +53.1 ppm/C
+     - +53.9 ppm/C
      - gain_drift, schematic with the leaves extracted
    * - Timing resistor drift, larger half-range slope, typical
      - 43.4 ppm/C
@@ -322,7 +322,7 @@ Power and sleep
      - tt_1p20V_27C
    * - AVDD current in power-down
      - 2 uA
-     - 0.544 uA
+     - 0.542 uA
      - ff_1p32V_125C
 
 Both figures are from the CI run above, schematic with the leaves extracted. In power-down every
@@ -349,14 +349,14 @@ discards e1 to e2 and counts from e2.
      - ff_1p32V_125C
    * - First counted period against the settled one
      - 0.5%
-     - 0.0027, 0.0004, 0.0234%
-     - 0.0019, 0.0003, 0.0277%
-     - 0.0411, 0.0102, 0.0234%
+     - 0.0007, 0.0001, 0.0178%
+     - 0.0013, 0.0000, 0.0254%
+     - 0.0008, 0.0000, 0.0003%
    * - First edge after release, in settled periods
      - 1
      - 0.70, 0.64, 0.74
      - 0.72, 0.64, 0.78
-     - 0.71, 0.64, 0.75
+     - 0.70, 0.64, 0.74
 
 The figures are from the CI run above, schematic with the leaves extracted. The counter counts from
 the second rising edge after release, so the reference must be within

@@ -1477,6 +1477,15 @@ deck 1.8 times slower, so they are charged high. Two machines of the same
 kind thus differed by 1.8 times on the same deck, which is why the budget
 is counted once against one named run.
 
+With these weights the CI run of commit 649baf3 on a clean clone counted
+8,764 against the budget of 11,000, while its simulations measured 10,539
+CPU seconds, eight at a time, and the whole of CI took 1,734 s. The two CI
+runs before it, of commits a751bac and 6263f68, failed on the model bench
+(see its section) and on two report errors that the report was right to
+raise: a device type that the weights lacked, since the calibration wrote
+only the types it had seen (it now writes every linear type), and a log
+with no fill-in count, from the failed operating point.
+
 
 Datasheet runs outside CI
 -------------------------

@@ -40,28 +40,33 @@ Icarus, and the flow rows the routed logic.
 |---|---|---|---|---|
 | Sequence, worst count error over six branches | at most 1 count | 0 counts | | |
 | Convert, count error at 10 pF | at most 1 count | 0 (111 periods, 4895 clocks) | 0 (95 periods, 4883 clocks) | 0 (129 periods, 4898 clocks) |
-| Capacitive linearity, worst residual of reading | at most 0.5% | 0.167% | 0.164% | 0.179% |
-| the same, six fixed-seed mismatch samples | at most 0.5% | 0.168 to 0.179% | | |
-| Resistive linearity, worst residual of reading | at most 0.5% | 0.266% | 0.320% | 0.218% |
-| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0012% | 0.0006% | 0.0004% |
-| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.0027, 0.0004, 0.0234% | 0.0019, 0.0003, 0.0277% | 0.0411, 0.0102, 0.0234% |
-| Start-up, first edge after release (the same releases) | at most 1 period | 0.70, 0.64, 0.74 | 0.72, 0.64, 0.78 | 0.71, 0.64, 0.75 |
-| Sleep, AVDD current | at most 2 uA | | | 0.544 uA |
+| Capacitive linearity, worst residual of reading | at most 0.5% | 0.166% | 0.165% | 0.188% |
+| the same, six fixed-seed mismatch samples | at most 0.5% | 0.164 to 0.173% | | |
+| Resistive linearity, worst residual of reading | at most 0.5% | 0.265% | 0.315% | 0.218% |
+| Crosstalk, period shift at 10 pF | at most 0.3% | 0.0004% | 0.0005% | 0.0003% |
+| Wake-up, first counted period (5 pF, 50 pF, 8.2 kOhm) | at most 0.5% | 0.0007, 0.0001, 0.0178% | 0.0013, 0.0000, 0.0254% | 0.0008, 0.0000, 0.0003% |
+| Start-up, first edge after release (the same releases) | at most 1 period | 0.70, 0.64, 0.74 | 0.72, 0.64, 0.78 | 0.70, 0.64, 0.74 |
+| Bias start-up failures over supply ramps and releases | 0 | 0 | 0 | 0 |
+| Sleep, AVDD current | at most 2 uA | | | 0.542 uA |
 | Power, AVDD current at 10 pF | at most 200 uA | 73.7 uA | | |
-| Model against transistors, period at 10 pF | at most 0.5% | 0.019% | 0.017% | 0.058% |
+| Model against transistors, period at 10 pF | at most 0.5% | 0.023% | 0.019% | 0.002% |
 | Logic bench with the model, count error at 5, 10 and 50 pF | at most 1 count | 0 counts | | |
 | Logic bench failures | 0 | 0 | | |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | |
-| Routed logic, worst setup slack at slow and fast, 5% derate | at least 0 | 1.043 ns | | |
-| Routed logic, worst hold slack at slow and fast, 5% derate | at least 0 | 0.112 ns | | |
+| Routed logic, worst setup slack at slow and fast, 5% derate | at least 0 | 1.059 ns | | |
+| Routed logic, worst hold slack at slow and fast, 5% derate | at least 0 | 0.123 ns | | |
 | Routed logic, detailed-routing violations | 0 | 0 | | |
-| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 53.1 ppm/C | | |
+| Capacitive gain drift, larger half-range slope (stretch) | at most 100 ppm/C | 53.9 ppm/C | | |
 | Resolution at 10 pF in 100 us, model estimate (stretch) | at most 2 fF | 1.60 fF | | |
 
 The figures come from `signoff run signoff/rcdc.toml` within `.ci/run` on a
-clean clone of commit 27ca6c5, on 2026-12-23, whose sign-off ended SIGNOFF
-PASS for every configuration and whose simulations and command benches took
-11,507 CPU seconds against the budget of 12,000. The items still open stand in
+clean clone of commit 649baf3, on 2026-12-24. Every configuration ended
+SIGNOFF PASS but the clamp's, which ended SIGNOFF OPEN on its pending row.
+CI gates on counted CPU, ngspice's iterations weighed by the devices loaded
+and the matrix factored, with the steps outside ngspice at their calibrated
+idle seconds. That run counted 8,764 against the budget of 11,000, while
+its simulations measured 10,539 CPU seconds on eight cores, printed beside
+and gating nothing (design notes, 'Counted CPU budget'). The items still open stand in
 `signoff/pending`, which CI prints. The datasheet gives the transfer
 function, the sensitivities and the model's use.
 
@@ -100,7 +105,7 @@ simulated from their schematics.
 | rcdc_rztc | rztc_drift (typical) | at most 50 ppm/C | 43.4 ppm/C | extracted |
 | rcdc_cint | cint_value | 8.5 to 11.5 pF | 9.02 to 11.01 pF | extracted |
 | rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
-| rcdc_clamp | clamp_forward | at most 0.22 V | 0.209 V at ff; open at tt and ss | extracted |
+| rcdc_clamp | clamp_forward | at most 0.22 V | 0.209 V at ff; no figure at tt and ss | extracted |
 
 The figures come from the same CI run, in which each leaf passed DRC and
 LVS in its own configuration. The clamp's configuration ended SIGNOFF OPEN,
