@@ -22,7 +22,6 @@ vnode csns1 0 {node_rise}
 * into D in the rising half and drawn from it in the falling half
 idrive cdrv1 0 dc -50u
 
-
 .control
 set num_threads=1
 
