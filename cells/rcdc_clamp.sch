@@ -74,7 +74,7 @@ T {about half of |node| + nVt ln(leak / Is) whatever the count: 0.209 V at -0.25
 T {selft=0: the self-heating node stalled the DC at 27 C, and picoamperes heat nothing} 120 140 0 0 0.22 0.22 {}
 T {upper stack, node to avdd} 840 -120 0 0 0.3 0.3 {}
 T {M1 to M6: hv pmos, gate and drain on the device's own n-well} 840 80 0 0 0.22 0.22 {}
-T {alike and in series, so each takes a sixth of the node's excess over avdd} 840 100 0 0 0.22 0.22 {}
-T {(0.18 V at 2.4 V), and no npn collector leaks through them} 840 120 0 0 0.22 0.22 {}
+T {alike and in series, so in a slow DC sweep each takes a sixth of the excess over avdd} 840 100 0 0 0.22 0.22 {}
+T {(0.18 V at 2.4 V, ff); in operation the wells lag the node's steps and M1 sees more} 840 120 0 0 0.22 0.22 {}
 T {w 1 um, l 4 um: 0.79 nA at 2.4 V, ff, 125 C; the DC sweep did not converge at l = 8 um} 840 140 0 0 0.22 0.22 {}
 T {the node faces only M1's p+, whose well stays 12 mV above the substrate at -0.25 V} 840 160 0 0 0.22 0.22 {}

@@ -255,10 +255,10 @@ Sensitivities
      - Value
      - Run
    * - Period against AVDD at 10 pF, typical, DVDD at 1.2 V
-     - -2.16%/V
+     - -2.16%/V (-2.62%/V below 1.2 V, -1.69%/V above)
      - ``make char-supply_leak``, schematic
    * - Period against AVDD and DVDD moved together at 10 pF, typical
-     - -2.15%/V
+     - -2.15%/V (-2.62%/V below 1.2 V, -1.69%/V above)
      - ``make char-supply_leak``, schematic
    * - vref ratio as DVDD goes from 1.32 to 1.08 V, AVDD at 1.32 V,
        ss, -40 C
@@ -374,17 +374,18 @@ Clamp
 -----
 
 Each boosted node has six hv pmos up to AVDD and three npn13G2 down to
-AVSS. Each pmos has its gate and drain on its own n-well, so the six share
-the node's excess over AVDD equally and leak nothing to the substrate. Each
-npn has its base on its collector, and the node sees only the emitter of
-the last one, so nothing on the node touches the substrate.
+AVSS. Each pmos has its gate and drain on its own n-well and leaks nothing
+to the substrate. Each npn has its base on its collector, and the node sees
+only the emitter of the last one, so nothing on the node touches the
+substrate.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Rating at ff_1p32V_125C (``signoff run signoff/rcdc_clamp.toml``
-       in the CI run above, extracted)
+   * - Rating at ff_1p32V_125C, a slow DC sweep of the clamp alone
+       (``signoff run signoff/rcdc_clamp.toml`` in the CI run above,
+       extracted)
      - Budget
      - Figure
    * - Node swing swept
@@ -410,17 +411,23 @@ the last one, so nothing on the node touches the substrate.
      - 0.1%
      - +0.0047%
 
+In operation the node-side pmos of the upper stack exceeds the 0.22 V
+budget at every corner, because the inner n-wells, held by their
+capacitance to the substrate, lag the node's steps, so each step falls on
+that pmos's junction. The swept and forced figures here hold only for a
+node that moves slowly.
+
 The node swings from about -0.21 to 2.32 V at an AVDD of 1.32 V. The clamp
 holds the node within this swing and is not ESD protection, so the sensor
 pins need the pad ring's own. At typical and slow corners the npn carries
 femtoamperes and less, below what the simulator resolves in a sweep, so the
-signed-off row gives no figure there. A check that forces the lower
+signed-off row gives no figure there. A DC check that forces the lower
 stack's inner nodes and balances the devices' own currents
 (``make char-clamp_lower`` on commit 3e72367, schematic) gives 0.171 V at
-tt_1p20V_27C and 0.125 V at ss_1p08V_m40C on the node-side npn, and
-``make char-clamp`` gives each upper pmos 0.162 and 0.145 V there. At the top of the swing the last npn's emitter-base
-junction stands 2.4 V in reverse, beyond the 1.6 V of the kit model's
-operating range.
+tt_1p20V_27C and 0.125 V at ss_1p08V_m40C on the node-side npn, and the DC
+sweep of ``make char-clamp`` gives each upper pmos 0.162 and 0.145 V there.
+At the top of the swing the last npn's emitter-base junction stands 2.4 V
+in reverse, beyond the 1.6 V of the kit model's operating range.
 
 Model
 -----
@@ -595,9 +602,9 @@ Layout
 
 The six leaves of the core (the comparator, the mux, the drive pair, the
 timing resistor, Cint and Cboost) are drawn and pass DRC and LVS in their
-own configurations, and so does the clamp, whose row is met at ff only
-(see the clamp's section). The gate, bias and output buffer are not drawn
-yet.
+own configurations, and so does the clamp, whose row fails in operation
+at every corner (see the clamp's section). The gate, bias and output buffer
+are not drawn yet.
 
 .. image:: figures/leaves.png
    :alt: The six drawn leaves
@@ -625,5 +632,6 @@ departs from that in four places.
   rppd with a short rhigh section of -2300 ppm/K, split so that the whole
   oscillator drifts least.
 - Six clamp devices up. The node swings a·AVDD above AVDD, more than 1 V,
-  so six hv pmos share it upward and each stays far from conduction,
-  where three would each see about 0.36 V.
+  so six hv pmos share it upward in a slow sweep, where three would each
+  see about 0.36 V. In operation the node-side one still exceeds 0.22 V
+  (see the clamp's section).

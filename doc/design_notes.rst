@@ -89,8 +89,9 @@ npn13G2 down to AVSS.
      - M1 to M6, sg13_hv_pmos, w 1 um, l 4 um, gate and drain on the
        device's own n-well
      - alike and in series, so each takes a sixth of the node's excess over
-       AVDD; a junction current only through the channel, so no gain into
-       the substrate and no collector leakage through the stack
+       AVDD in a slow DC sweep (not in operation, see 'Clamp junctions in
+       operation'); a junction current only through the channel, so no gain
+       into the substrate and no collector leakage through the stack
    * - lower, AVSS up to the node
      - Q1 to Q3, npn13G2, base on collector, selft=0 in the schematic
      - the emitter on the node sits in the base, inside the collector, so
@@ -108,8 +109,8 @@ node all the while. And the node-side npn's collector is on the node, so at
 the bottom of the swing it is forward biased to the substrate by 0.25 V and
 drew 120 nA at -0.25 V. A hv pmos switch on the node (gate on AVSS, body on
 its drain) removed the second fault but not the first (0.234 V at a node of
-1.075 V, 0.48 nA). The pmos stack has neither fault. Its six devices share
-the excess exactly in the model (0.180 V each at 2.4 V, ff), M1's well stays
+1.075 V, 0.48 nA). The pmos stack has neither fault. In the DC sweep its six
+devices share the excess exactly (0.180 V each at 2.4 V, ff), M1's well stays
 12 mV above the substrate at -0.25 V, and the chain draws 0.79 nA at 2.4 V
 and almost nothing lower down. Its p+/n-well junctions are forward biased
 only by the device voltage, and their current is a small part of the
@@ -250,11 +251,12 @@ Three designs of the clamp were tried against clamp_forward, each recorded
 above. The npn13G2 upper stack failed at ff_1p32V_125C by its collectors'
 leak (0.229 V at a node of 1.0 V). The same with a hv pmos switch on the
 node failed the same way (0.234 V). The hv pmos upper stack with the npn13G2
-lower stack meets the row at ff_1p32V_125C on the schematic and on the
-extraction. At tt and ss the row stays open as a 'tool:' row of the
-pending list, for the two faults of the simulation above: the sign-off's
+lower stack meets the row at ff_1p32V_125C in the slow DC sweep, on the
+schematic and on the extraction, and fails it in operation at every corner
+(see 'Clamp junctions in operation'). At tt and ss the sweep gives no
+figure, for the two faults of the simulation above: the sign-off's
 extraction gives the npn its self-heating node, and the npn's currents
-there lie below what the solver resolves. Two own checks stand in on the
+there lie below what the solver resolves. Two own DC checks stand in on the
 schematic. ``make char-clamp`` gives the upper stack, which converges.
 ``make char-clamp_lower`` (``char/clamp_lower.sp``) forces lower1, lower2
 and the node with sources, so that no floating node is solved across
@@ -350,6 +352,37 @@ wake-up limit (0.05%). With the rebuilt clamp no period departs from the
 settled one by more than 0.0011%, and the reference sits within 0.0008% of
 it, so the wake-up bench keeps its reference. The rebuilt run took 1,436
 CPU seconds.
+
+Clamp junctions in operation
+----------------------------
+
+The rebuilt clamp was judged only by slow DC sweeps of the clamp alone, and
+the documents read that the six pmos share the node's excess over AVDD
+equally, that each stays far from conduction, and that clamp_forward is met
+at ff_1p32V_125C. None of that holds in operation. At each swap D's step
+moves the node by a·AVDD, more than 1 V, within the driver's edge. In the
+kit's extraction each inner n-well of the upper stack (upper1 to upper5)
+has several times more capacitance to the substrate than across its pmos, so
+the wells cannot follow and the step falls on M1, whose p+/n-well junction
+(source on the node, drain, gate and well on upper1) conducts beyond
+0.22 V until upper1 catches up. In sleep the wells drift back by leakage,
+so every conversion starts over. A slow sweep lets each well settle on the
+leakage divider, which is why the swept figures sit under the budget.
+
+Runs of the whole macro on its board, with the six leaves and the clamp
+from the kit's extraction, showed M1 beyond 0.22 V at all three corners,
+with the lower stack within the budget. The clamp alone at ff_1p32V_125C,
+driven by a trapezoid with the node's swing, showed M1 beyond 0.22 V on
+the extraction and within the budget on the schematic or with the five
+wells' capacitance to the substrate taken out. Those runs are not project
+targets, so their figures are not kept here. The project's benches could
+not show the fault, because the whole circuit simulates the clamp's
+schematic, which has no well-to-substrate capacitance, and no bench probes
+a junction in operation.
+
+clamp_forward therefore stands in the pending list as unmet in operation
+at every corner, no longer as a tool item, and the datasheet and README
+label the swept and forced figures as DC. No fix is chosen yet.
 
 Timing resistor curvature
 -------------------------
@@ -2166,3 +2199,10 @@ switch's gate moved to AVDD. Its on-resistance, part of the divider's
 ratio, now falls as AVDD rises, which by hand gives about -0.3%/V, close
 to the change. Moving DVDD with AVDD changes the slope by 0.005%/V. The
 leak figures did not move (0.189% at 10 MOhm and 1.97% at 1 MOhm).
+
+The slopes in the table are least-squares lines through the three points,
+and the period bends. From the same periods the slope is -2.62%/V from
+1.08 to 1.20 V and -1.69%/V from 1.20 to 1.32 V, for AVDD alone and for
+both supplies together, so the datasheet gives the two half-range slopes
+beside each line. Near 1.08 V the period moves about 1.2 times the line's
+slope.

@@ -407,13 +407,14 @@ with short Icarus runs, and by profiling the CPU of a whole-circuit run.
        of the swing at ff_1p32V_125C, against 0.22 V a diode.
      - medium
      - The upper stack is six hv pmos, each with its gate and drain on its
-       own n-well, which share the excess over AVDD equally (0.180 V each at
-       ff_1p32V_125C). The lower stack is three npn13G2, base on collector.
-       The clamp is drawn and has its own configuration. Its row is met at
-       ff_1p32V_125C (0.209 V, extracted) and stays open at tt and ss, where
-       the simulator gives no physical voltage.
-     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml`` (met at ff, open at
-       tt and ss as a 'tool:' row); ``make char-clamp_lower`` and the creep
+       own n-well, which share the excess over AVDD equally in a slow DC
+       sweep (0.180 V each at ff_1p32V_125C). The lower stack is three
+       npn13G2, base on collector. The clamp is drawn and has its own
+       configuration. Its DC sweep meets the row at ff_1p32V_125C (0.209 V,
+       extracted) and gives no figure at tt and ss, where the simulator
+       gives no physical voltage. In operation the row fails (C1).
+     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml`` (a DC sweep, met at
+       ff, open at tt and ss); ``make char-clamp_lower`` and the creep
        record (``make char-creep``), outside CI
    * - N3
      - Whole-circuit figures were marked "extracted" where the sign-off says
@@ -529,10 +530,9 @@ two DC decks of one pnpMPA.
        voltage and carry a small part of the channel's current, and three
        npn13G2 go down, whose node-side emitter sits inside its own
        collector.
-     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``, met at
-       ff_1p32V_125C and open at tt and ss as a 'tool:' row, where
-       ``make char-clamp_lower`` and ``make char-clamp`` stand in (outside
-       CI)
+     - ``clamp_forward`` in ``signoff/rcdc_clamp.toml``, a DC sweep met at
+       ff_1p32V_125C and open at tt and ss, where ``make char-clamp_lower``
+       and ``make char-clamp`` stand in (outside CI); in operation see C1
    * - Q2
      - A budget on iterations and matrix size alone misses device cost, the
        steps outside ngspice were not counted, and a slower machine turns
@@ -560,3 +560,23 @@ two DC decks of one pnpMPA.
        extraction gives its npn a self-heating node that stopped runs.
      - the clamp's LVS and its row on the extracted netlist in
        ``signoff/rcdc_clamp.toml``
+
+Found after the clamp was drawn
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In operation the upper stack's inner n-wells lag the node's steps on
+       their substrate capacitance, so the node-side pmos junction exceeds
+       0.22 V at every corner.
+     - high
+     - None yet
+     - pending (``clamp_forward``), no bench probes it
