@@ -107,20 +107,19 @@ simulated from their schematics.
 | rcdc_cboost | cboost_value | 4.25 to 5.75 pF | 4.51 to 5.50 pF | extracted |
 | rcdc_clamp | clamp_forward | at most 0.22 V | fails in operation at every corner (DC sweep 0.209 V at ff, no figure at tt and ss) | extracted |
 
-The figures come from the same CI run, in which each leaf passed DRC and
-LVS in its own configuration. The clamp's row fails in operation at every
-corner, because the upper stack's inner n-wells lag the node's steps on
-their capacitance to the substrate, so the node-side pmos's junction sees
-more than 0.22 V. Its signed-off bench is a slow DC sweep of the clamp
-alone, which gives 0.209 V at ff, and no bench probes a junction in
-operation. The row stands in `signoff/pending` as unmet. The clamp's
-configuration ended SIGNOFF OPEN, because in that sweep ngspice gives no
-physical voltage of its npn at tt and ss, where signoff's extraction
-carries the kit's self-heating node and the junction currents lie below
-what the solver resolves. In DC on the schematic, `make char-clamp_lower`
-(outside CI) forces the lower stack's inner nodes and gives 0.171 V at tt
-and 0.125 V at ss, and the sweep of `make char-clamp` gives the upper pmos
-0.162 and 0.145 V (design notes, 'Clamp rebuilt for 0.22 V a junction').
+The figures come from the same CI run, in which each leaf passed DRC and LVS
+in its own configuration. The clamp's row fails in operation at every
+corner, for the cause that the datasheet gives under 'Clamp'. Its signed-off
+bench is a slow DC sweep of the clamp alone, which gives 0.209 V at ff, and
+no bench probes a junction in operation. The row stands in `signoff/pending`
+as unmet. The clamp's configuration ended SIGNOFF OPEN, because in that
+sweep ngspice gives no physical voltage of its npn at tt and ss, where
+signoff's extraction carries the kit's self-heating node and the junction
+currents lie below what the solver resolves. In DC on the schematic, `make
+char-clamp_lower` (outside CI) forces the lower stack's inner nodes and
+gives 0.171 V at tt and 0.125 V at ss, and the sweep of `make char-clamp`
+gives the upper pmos 0.162 and 0.145 V (design notes, 'Clamp rebuilt for
+0.22 V a junction').
 
 ## Ports of rcdc_top
 
